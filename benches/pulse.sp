@@ -1,0 +1,133 @@
+pulse bench: peaking time and peak against charge
+.include netlist/tulip_pixel.spice
+.include benches/fixture.spice
+.option gmin=1e-15
+.param vdd=1.8 tinj=5u window=20u
+
+* Supply through its source impedance
+Vsupply supply 0 dc {vdd}
+Rsupply supply vdd 10
+Cdecouple vdd 0 100p
+
+* Logic inputs at mid code, reset released
+Vrst rst_src 0 0
+Rrst rst_src rst_in 1k
+Vt3 t3_src 0 {vdd}
+Rt3 t3_src t3_in 1k
+Vt2 t2_src 0 0
+Rt2 t2_src t2_in 1k
+Vt1 t1_src 0 0
+Rt1 t1_src t1_in 1k
+Vt0 t0_src 0 0
+Rt0 t0_src t0_in 1k
+
+* One injection with a real edge
+Vinj inj_src 0 pulse(0 {vdd} {tinj} 2n 2n 8u 100u)
+Rinj inj_src inj_in 1k
+
+.control
+set noaskquit
+setplot const
+let failed = 0
+
+* Calibrate C_inj against the sensor pulse at 1 MHz
+* The AC runs with INJ high, since INJN reaches VINJH only through the slow return path.
+op
+set opplot = $curplot
+setplot const
+let vdd_level = {$opplot}.v(vdd)
+alter isignal acmag = 1
+ac lin 1 1meg 1meg
+set sigplot = $curplot
+alter isignal acmag = 0
+alter @vinj[pulse] = [ $&vdd_level $&vdd_level 5u 2n 2n 8u 100u ]
+alter vinjl acmag = 1
+ac lin 1 1meg 1meg
+set injplot = $curplot
+alter vinjl acmag = 0
+alter @vinj[pulse] = [ 0 $&vdd_level 5u 2n 2n 8u 100u ]
+setplot const
+let cinj = mag({$injplot}.v(xchan.out)) / (mag({$sigplot}.v(xchan.out)) * 2 * pi * 1e6)
+let cinj_ff = cinj * 1e15
+echo "cinj_ff = $&cinj_ff"
+let vhigh = 1.2
+
+* Inject each charge and find its peak
+let charges = vector(5)
+let charges[0] = 100
+let charges[1] = 400
+let charges[2] = 830
+let charges[3] = 1200
+let charges[4] = 1620
+let peaks = vector(5)
+let times = vector(5)
+let k = 0
+while k lt 5
+  let q = charges[k]
+  let vlow = vhigh - q * 1.602e-19 / cinj
+  alter vinjl dc = $&vlow
+  save v(xchan.sh) v(xchan.vbl)
+  tran 5n 25u 0 20n
+  set tranplot = $curplot
+  let w = v(xchan.sh) - v(xchan.vbl)
+  let slope = deriv(w)
+  let base = -1
+  let top = -1
+  let tpk = -1
+  meas tran base find w at=4.9u
+  meas tran top max w from=5u to=25u
+  meas tran tpk when slope=0 fall=1 from=5.05u
+  setplot const
+  let tpk = {$tranplot}.tpk
+  if tpk lt 0
+    echo "miss: no peak after the injection of $&q e"
+    let failed = 1
+    let tpk = 100u
+  end
+  let rise = tpk - 5u
+  if tpk gt 23u
+    echo "miss: the peak of $&q e sits at the window's edge"
+    let failed = 1
+    let rise = 999u
+  end
+  let peaks[k] = {$tranplot}.top - {$tranplot}.base
+  let times[k] = rise
+  let peak_mv = 1000 * peaks[k]
+  let rise_us = 1e6 * rise
+  echo "charge $&q e: peak $&peak_mv mV at $&rise_us us"
+  destroy $tranplot
+  let k = k + 1
+end
+
+* Print the figures
+let peak_mv_100 = 1000 * peaks[0]
+let peak_mv_400 = 1000 * peaks[1]
+let peak_mv_830 = 1000 * peaks[2]
+let peak_mv_1200 = 1000 * peaks[3]
+let peak_mv_1620 = 1000 * peaks[4]
+let tpeak_us_100 = 1e6 * times[0]
+let tpeak_us_400 = 1e6 * times[1]
+let tpeak_us_830 = 1e6 * times[2]
+let tpeak_us_1200 = 1e6 * times[3]
+let tpeak_us_1620 = 1e6 * times[4]
+let uv_per_e = 1e6 * peaks[2] / 830
+let spread = 100 * (vecmax(times) - vecmin(times)) / times[4]
+echo "peak_mv_100 = $&peak_mv_100"
+echo "peak_mv_400 = $&peak_mv_400"
+echo "peak_mv_830 = $&peak_mv_830"
+echo "peak_mv_1200 = $&peak_mv_1200"
+echo "peak_mv_1620 = $&peak_mv_1620"
+echo "tpeak_us_100 = $&tpeak_us_100"
+echo "tpeak_us_400 = $&tpeak_us_400"
+echo "tpeak_us_830 = $&tpeak_us_830"
+echo "tpeak_us_1200 = $&tpeak_us_1200"
+echo "uv_per_e = $&uv_per_e"
+echo "tpeak_spread_pct = $&spread"
+if failed eq 0
+  echo "tpeak_us = $&tpeak_us_1620"
+else
+  echo "tpeak_us = 999"
+end
+quit 0
+.endc
+.end
