@@ -11,11 +11,10 @@ Dsensor 0 sense sensorleak
 .param qsig=0 tsig=10u wsig=10n
 Isignal sense 0 dc 0 ac 0 pulse(0 {qsig*1.602e-19/(wsig+2n)} {tsig} 2n 2n {wsig} 1)
 
-* Test-pulse levels through their source impedance
-.param vinjh=1.2 vinjl=1.2
+* Test-pulse high level through its source impedance
+.param vinjh=1.2
 Vinjh vinjh_src 0 dc {vinjh} ac 0
 Rinjh vinjh_src vinjh 1k
-Vinjl vinjl_src 0 dc {vinjl} ac 0
 Rinjl vinjl_src vinjl 1k
 
 * Channel

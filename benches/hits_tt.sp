@@ -4,6 +4,9 @@ hits_tt bench: 1620 e and zero-charge injections at mid code
 .option gmin=1e-15
 .param vdd=1.8 period=36u
 
+* Test-pulse low level, set from the measured C_inj
+Vinjl vinjl_src 0 dc {vinjh} ac 0 pwl(0 {vinjh} 1 {vinjh})
+
 * Supply through its source impedance
 Vsupply supply 0 dc {vdd}
 Rsupply supply vdd 10
@@ -54,7 +57,7 @@ echo "cinj_ff = $&cinj_ff"
 
 * Inject 1620 e four times
 let vlow = vhigh - 1620 * 1.602e-19 / cinj
-alter vinjl dc = $&vlow
+alter @vinjl[pwl] = [ 0 $&vlow 1 $&vlow ]
 save v(xchan.sh) v(xchan.vbl) v(disc)
 tran 10n 144u 0 20n
 set tranplot = $curplot
@@ -82,7 +85,7 @@ let spread = 1000 * (vecmax({$tranplot}.peaks) - vecmin({$tranplot}.peaks))
 destroy $tranplot
 
 * Inject zero charge four times, then a 1620 e sensor pulse
-alter vinjl dc = $&vhigh
+alter @vinjl[pwl] = [ 0 $&vhigh 1 $&vhigh ]
 alterparam qsig = 1620
 alterparam tsig = 146u
 reset

@@ -4,6 +4,9 @@ pulse bench: peaking time and peak against charge
 .option gmin=1e-15
 .param vdd=1.8 tinj=5u window=20u
 
+* Test-pulse low level, set from the measured C_inj
+Vinjl vinjl_src 0 dc {vinjh} ac 0 pwl(0 {vinjh} 1 {vinjh})
+
 * Supply through its source impedance
 Vsupply supply 0 dc {vdd}
 Rsupply supply vdd 10
@@ -65,7 +68,7 @@ let k = 0
 while k lt 5
   let q = charges[k]
   let vlow = vhigh - q * 1.602e-19 / cinj
-  alter vinjl dc = $&vlow
+  alter @vinjl[pwl] = [ 0 $&vlow 1 $&vlow ]
   save v(xchan.sh) v(xchan.vbl)
   tran 5n 25u 0 20n
   set tranplot = $curplot

@@ -598,7 +598,7 @@ C {devices/lab_pin.sym} 20 1530 0 1 {name=l135 sig_type=std_logic lab=VGF}
 C {devices/lab_pin.sym} -20 1560 0 0 {name=l136 sig_type=std_logic lab=VGF}
 C {devices/lab_pin.sym} 20 1590 0 1 {name=l137 sig_type=std_logic lab=RG}
 C {devices/lab_pin.sym} 20 1560 0 1 {name=l138 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1820 0 0 {name=MSF
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1820 0 0 {name=MSF
 W=4
 L=0.5
 nf=4
@@ -608,14 +608,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 20 1790 0 1 {name=lsf1 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} -20 1820 0 0 {name=lsf2 sig_type=std_logic lab=AMP}
 C {devices/lab_pin.sym} 20 1850 0 1 {name=lsf3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 1820 0 1 {name=lsf4 sig_type=std_logic lab=OUT}
-T {output follower, body on source, keeps the shaper load off the loop} 40 1860 0 0 0.2 0.2 {}
+T {output follower, low Vt for headroom at 1.62 V, body on source, keeps the shaper load off the loop} 40 1860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 450 1820 0 0 {name=MSFB
 W=2
 L=4

@@ -23,12 +23,12 @@ module tulip_cal_cosim (
 
     // Hold power-on reset for a few cycles
     initial begin
-        #1 rst_n = 1'b0;
+        #20 rst_n = 1'b0;
         repeat (RESET_CYCLES) @(negedge clk);
         rst_n = 1'b1;
     end
 
-    tulip_cal #(.SETTLE(1024)) controller (
+    tulip_cal #(.SETTLE(3072)) controller (
         .clk(clk),
         .rst_n(rst_n),
         .reps(3'd0),
