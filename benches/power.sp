@@ -1,0 +1,43 @@
+power bench: idle supply power
+.include netlist/tulip_pixel.spice
+.include benches/fixture.spice
+.option gmin=1e-15
+.param vdd=1.8
+
+* Test-pulse low level at rest
+Vinjl vinjl_src 0 dc {vinjh}
+
+* Supply through its source impedance
+Vsupply supply 0 dc {vdd}
+Rsupply supply vdd 10
+Cdecouple vdd 0 100p
+
+* Logic inputs at mid code, reset released, no injection
+Vrst rst_src 0 0
+Rrst rst_src rst_in 1k
+Vt3 t3_src 0 {vdd}
+Rt3 t3_src t3_in 1k
+Vt2 t2_src 0 0
+Rt2 t2_src t2_in 1k
+Vt1 t1_src 0 0
+Rt1 t1_src t1_in 1k
+Vt0 t0_src 0 0
+Rt0 t0_src t0_in 1k
+Vinj inj_src 0 0
+Rinj inj_src inj_in 1k
+
+.control
+set noaskquit
+
+* Average the idle supply current over the second half of the run
+save i(vsupply) v(supply)
+tran 20n 40u 0 100n
+let current = -1
+let level = -1
+meas tran current avg i(vsupply) from=20u to=40u
+meas tran level avg v(supply) from=20u to=40u
+let p_uw = -1e6 * current * level
+echo "p_uw = $&p_uw"
+quit 0
+.endc
+.end
