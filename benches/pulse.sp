@@ -80,15 +80,17 @@ while k lt 5
   meas tran base find w at=4.9u
   meas tran top max w from=5u to=25u
   meas tran tpk when slope=0 fall=1 from=5.05u
+  let finish = time[length(time) - 1]
   setplot const
   let tpk = {$tranplot}.tpk
+  let finish = {$tranplot}.finish
   if tpk lt 0
     echo "miss: no peak after the injection of $&q e"
     let failed = 1
     let tpk = 100u
   end
   let rise = tpk - 5u
-  if tpk gt 23u
+  if tpk gt finish - 2u
     echo "miss: the peak of $&q e sits at the window's edge"
     let failed = 1
     let rise = 999u
