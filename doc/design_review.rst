@@ -148,3 +148,25 @@ part stands in ``signoff/pending``.
      - degrades margin
      - Budget updated, noise taken at SH - VBL with the gain of a small sensor pulse.
      - ``noise`` at every corner with each device's share.
+
+A second reading of the plan added the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - At ff_070C_1v98 with 50 pA of leakage, RST leaves SENSE at VDD and the bias diode takes
+       milliseconds to bring it down. Meanwhile C_c passes about 29 pA into M_f, more than
+       I_sat, so OUT ramps and the search runs on a drifting channel.
+     - breaks calibration at 70 C
+     - ``tulip_cal`` waits SETTLE cycles after RST falls, 2**20 cycles (26 ms) by default. In
+       simulation the wait is shortened and ``hits_cal`` holds SENSE at the level of a copy of the
+       bias diode through reset.
+     - ``hits_cal`` at ff_070C_1v98. Without the hold, AMP drifted from 0.90 V to 1.03 V over the
+       run. The ``startup`` row at ff_070C_1v98 still sees the slow SENSE and stays open.

@@ -29,3 +29,36 @@ gap is 0.9 mV.
 **Benches that passed on nothing.** A failed measure and a failed transient printed empty values
 and the deck still exited 0. The benches now preset each value, check it after the measure, check the
 transient's end time, and exit 1 on any miss.
+
+**Follower out of headroom at the slow corner.** A pfet_01v8 follower put OUT at 1.53 V on a
+1.62 V supply, so its current source sat in triode and the gain at SH fell to 4.1 uV/e with a
+2.4 us peak. The follower is now pfet_01v8_lvt, and OUT sits at 1.05 V at ss_000C_1v62.
+
+**Bias noise multiplied into the input.** The first channel noise run gave 429 e at tt, almost
+all from the bias: the 0.25 uA diode that makes VPI feeds a 7 uA fold source, so the reference's
+current noise reaches the fold node 28 times larger.
+
+## Channel benches
+
+**C_inj calibration through VINJH read 0.27 fF.** With INJ low, INJN reaches VINJH only through the
+slow current-limited return path, so an AC source on VINJH hardly reaches SENSE. The benches now
+hold INJ high during the AC run and drive VINJL, which gives 5.12 fF at tt.
+
+**Co-simulation lost on a second analysis.** The Icarus shim refuses to run again after an AC
+analysis ("This VVP simulation has already run"), so `hits_cal` measures a copy of C_inj inside its
+single transient (a 1 V step into a 1 fF integrator) and schedules VINJL in real electrons from it.
+
+**Time reversal in the Icarus shim.** A rejected time step right after a controller edge made
+ngspice ask the shim for an earlier time than Icarus had reached. Delaying the controller's
+outputs by 1 ns in d_cosim, a 10 ns step limit and a reset that starts at 20 ns removed it at all
+three corners.
+
+**Calibration on an unsettled shaper.** With 1024 cycles between RST release and the first
+injection, SH was still 3.9 mV above VBL at the first injection, so the first bit fired on the
+release transient and the search ended at code 8 where code 6 belonged. The release transient at SH
+lasts about 45 us. The co-simulated controller now waits 3072 cycles.
+
+**Sensor hold that held nothing.** The first `hits_cal` hold tied SENSE to the copy diode's node,
+which is as weak as the sensor's own bias, so SENSE stayed at VDD. Driving SENSE from a buffered
+copy after RST fell then put a 0.46 V step on SENSE, a signal of about 1.5 million electrons. The
+hold now starts while RST still ties AMP to G and ends 2 us after RST falls.

@@ -1,0 +1,102 @@
+# tulip-pixel
+
+tulip-pixel is a self-calibrating charge-sensing pixel channel in SKY130 for monolithic X-ray
+imaging chips. It detects a 5.9 keV Fe-55 photon (1620 electrons) against an 830-electron threshold,
+from a supply of 1.62 to 1.98 V and at 0 to 70 C. The sensor is a deep n-well diode of about 220 fF.
+A folded-cascode charge amplifier with a replica-biased saturating feedback transistor feeds an
+NMOS-only passive CR-RC shaper and a two-stage discriminator. A 4-bit current-steering DAC trims
+each channel's threshold, and the SystemVerilog controller `tulip_cal` sets the trim code at power-up
+by a binary search with on-chip test injections.
+
+```
+ VINJH VINJL INJ                          TRIM[3:0]
+   |    |     |                               |
+ [injsw]--INJN--+ C_inj                    [tdac]--IOP/ION--+
+                |                                           |
+ SENSE ---------+--C_c--G--[csa]--OUT--[shaper]--SH------[disc]--DISC--> tulip_cal
+ (220 fF,       +---C_f---AMP              VBL-------------^               |
+  leakage)      M_f with replica bias, reset (RST)                        | TRIM, INJ, RST
+                [bias]: beta-multiplier reference, mirrors, baseline VBL
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice with XSPICE and its Icarus
+co-simulation shim, xschem, Icarus Verilog and the `signoff` command. `signoff` is the project's
+sign-off tool. It judges the benches against the locked limits, and its last line is the verdict:
+only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the open list
+`signoff/pending`.
+
+```
+make hits     # the main job at typical: calibration-free hits at mid code, printing what fired
+make check    # what CI runs: the project's tests, then signoff run on signoff/tulip_pixel.toml
+```
+
+`make sim BENCH=pulse CORNER=ss_000C_1v62` runs one bench at one corner while you design.
+`make netlist` writes the leaf cells from xschem to `build/netlist/`.
+
+## Channel
+
+The channel netlist is `netlist/tulip_pixel.spice`. Its leaf cells are xschem schematics in
+`xschem/`, one cell a file.
+
+| Port | Direction | Level | Notes |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | one supply for the analog cells and the logic boundary |
+| SENSE | inout | about VDD - 0.3 V | sensor cathode, AC-coupled to the amplifier |
+| VINJH, VINJL | in | 0.3 to 1.5 V | test-pulse levels, driven through a source impedance |
+| INJ | in | logic | a rising edge injects C_inj x (VINJH - VINJL) of electrons |
+| RST | in | logic | high ties AMP to G and SENSE to VDD |
+| T3 to T0 | in | logic | trim code, a higher code raises the threshold |
+| DISC | out | logic | high while the shaped pulse is above threshold |
+
+| Cell | Function |
+|---|---|
+| `csa` | folded-cascode charge amplifier, C_c, C_f, C_inj, M_f with its replica bias, reset switches, sensor bias diode, output follower |
+| `bias` | beta-multiplier reference with start-up, the amplifier's bias lines, VBN and VBP units of 250 nA, baseline VBL |
+| `shaper` | C_d, pseudo-resistor strings M_d and M_i with a replica gate, C_i |
+| `tdac` | 15 unit current sinks in groups of 1, 2, 4 and 8, each group steered to IOP or ION |
+| `disc` | current-mirror first stage with cascodes, common-source second stage, output inverter |
+| `injsw` | transmission gates for the injection edge and a current-limited return |
+
+## Controller
+
+`rtl/tulip_cal.sv` holds RST for 2048 cycles after reset release, waits SETTLE cycles, then runs a
+binary search from bit 3 down to bit 0. Each step sets the bit, waits 80 cycles and runs 2^reps
+injections of 160 cycles each with a 1200-cycle return. A bit stays set when 2 x hits >= 2^reps.
+
+| Port | Direction | Width | Notes |
+|---|---|---|---|
+| clk | in | 1 | 40 MHz |
+| rst_n | in | 1 | asynchronous assert, synchronous release |
+| reps | in | 3 | log2 of injections a step: 0 for transistors, 5 for the model and silicon |
+| disc | in | 1 | asynchronous, sets the hit flag on its rising edge |
+| trim | out | 4 | the code |
+| inj | out | 1 | test injection |
+| rst | out | 1 | channel reset |
+| done | out | 1 | calibration finished |
+
+| Parameter | Default | Notes |
+|---|---|---|
+| HOLD | 2048 | cycles of RST after reset release |
+| SETTLE | 2**20 | cycles for the sensor node to leave its reset level, 26 ms at 40 MHz |
+| SETUP_WAIT, READ_WAIT, RETURN_WAIT | 80, 160, 1200 | cycles of each injection step |
+
+The default SETTLE covers the sensor node at 70 C, where 50 pA of leakage takes milliseconds to
+move SENSE from VDD to its operating level. The co-simulation wrapper sets SETTLE to 3072, and the
+`hits_cal` bench holds SENSE at its operating level through reset instead.
+
+## Verification
+
+Every bench is a plain ngspice deck in `benches/` that includes the channel and
+`benches/fixture.spice` (sensor, leakage, test-pulse levels, DISC load). `signoff run` runs them
+at the three locked corners. `hits_cal` runs `tulip_cal` in Icarus through ngspice's d_cosim with its
+clock on the digital side. The block benches in `benches/blocks/` are for design work and are not
+run by CI. `tests/run` holds the project's own tests (the controller's Icarus bench and the
+co-simulation harness). The open items are listed in `signoff/pending`, and
+`doc/design_review.rst` and `doc/design_notes.md` keep the review of the plan and the failures met
+while designing.
