@@ -48,7 +48,7 @@ model=pfet_01v8
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 470 30 0 1 {name=l5 sig_type=std_logic lab=FOLD}
-C {devices/lab_pin.sym} 430 0 0 0 {name=l6 sig_type=std_logic lab=VPI}
+C {devices/lab_pin.sym} 430 0 0 0 {name=l6 sig_type=std_logic lab=VPIF}
 C {devices/lab_pin.sym} 470 -30 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 470 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
 T {fold source 7 uA, 28 VPI units, strong inversion for low gm} 490 40 0 0 0.2 0.2 {}
@@ -66,7 +66,7 @@ model=pfet_01v8
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l9 sig_type=std_logic lab=AMP}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l10 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l10 sig_type=std_logic lab=VCPF}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l11 sig_type=std_logic lab=FOLD}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {fold cascode 1 uA, weak inversion for gm at the fold pole} 940 40 0 0 0.2 0.2 {}
@@ -84,7 +84,7 @@ model=nfet_01v8
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1370 -30 0 1 {name=l13 sig_type=std_logic lab=AMP}
-C {devices/lab_pin.sym} 1330 0 0 0 {name=l14 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 1330 0 0 0 {name=l14 sig_type=std_logic lab=VCNF}
 C {devices/lab_pin.sym} 1370 30 0 1 {name=l15 sig_type=std_logic lab=NSINK}
 C {devices/lab_pin.sym} 1370 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {output cascode 1 uA} 1390 40 0 0 0.2 0.2 {}
@@ -102,7 +102,7 @@ model=nfet_01v8
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l17 sig_type=std_logic lab=NSINK}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l18 sig_type=std_logic lab=VNK}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l18 sig_type=std_logic lab=VNKF}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {output sink 1 uA, 4 VNK units} 1840 40 0 0 0.2 0.2 {}
@@ -112,10 +112,10 @@ m=1}
 C {devices/lab_pin.sym} 2250 -30 0 1 {name=l21 sig_type=std_logic lab=FOLD}
 C {devices/lab_pin.sym} 2250 30 0 1 {name=l22 sig_type=std_logic lab=VSS}
 T {wire estimate, fold node} 2290 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=CC model=cap_mim_m3_1 W=12.1 L=12.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=CC model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 230 0 1 {name=l23 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 0 290 0 1 {name=l24 sig_type=std_logic lab=SENSE}
-T {C_c 300 fF, sensor AC coupling inside the loop} 40 300 0 0 0.2 0.2 {}
+T {C_c 1 pF, sensor AC coupling inside the loop, large so the gate capacitance counts less in the noise} 40 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 450 260 0 0 {name=CF model=cap_mim_m3_1 W=1.1 L=1.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 230 0 1 {name=l25 sig_type=std_logic lab=SENSE}
 C {devices/lab_pin.sym} 450 290 0 1 {name=l26 sig_type=std_logic lab=AMP}
@@ -246,7 +246,7 @@ model=pfet_01v8
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1370 550 0 1 {name=l53 sig_type=std_logic lab=RFOLD}
-C {devices/lab_pin.sym} 1330 520 0 0 {name=l54 sig_type=std_logic lab=VPI}
+C {devices/lab_pin.sym} 1330 520 0 0 {name=l54 sig_type=std_logic lab=VPIF}
 C {devices/lab_pin.sym} 1370 490 0 1 {name=l55 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1370 520 0 1 {name=l56 sig_type=std_logic lab=VDD}
 T {replica fold source, one VPI unit, 1/28 of MSRC} 1390 560 0 0 0.2 0.2 {}
@@ -264,7 +264,7 @@ model=pfet_01v8
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1820 550 0 1 {name=l57 sig_type=std_logic lab=RG}
-C {devices/lab_pin.sym} 1780 520 0 0 {name=l58 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} 1780 520 0 0 {name=l58 sig_type=std_logic lab=VCPF}
 C {devices/lab_pin.sym} 1820 490 0 1 {name=l59 sig_type=std_logic lab=RFOLD}
 C {devices/lab_pin.sym} 1820 520 0 1 {name=l60 sig_type=std_logic lab=VDD}
 T {replica cascode, holds RFOLD at the fold level} 1840 560 0 0 0.2 0.2 {}
@@ -282,7 +282,7 @@ model=nfet_01v8
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2270 490 0 1 {name=l61 sig_type=std_logic lab=RG}
-C {devices/lab_pin.sym} 2230 520 0 0 {name=l62 sig_type=std_logic lab=VNK}
+C {devices/lab_pin.sym} 2230 520 0 0 {name=l62 sig_type=std_logic lab=VNKF}
 C {devices/lab_pin.sym} 2270 550 0 1 {name=l63 sig_type=std_logic lab=RS1}
 C {devices/lab_pin.sym} 2270 520 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {replica sink, 7 VNK units in series, 1/28 of MSNK} 2290 560 0 0 0.2 0.2 {}
@@ -300,7 +300,7 @@ model=nfet_01v8
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l65 sig_type=std_logic lab=RS1}
-C {devices/lab_pin.sym} -20 780 0 0 {name=l66 sig_type=std_logic lab=VNK}
+C {devices/lab_pin.sym} -20 780 0 0 {name=l66 sig_type=std_logic lab=VNKF}
 C {devices/lab_pin.sym} 20 810 0 1 {name=l67 sig_type=std_logic lab=RS2}
 C {devices/lab_pin.sym} 20 780 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 450 780 0 0 {name=MRSNK3
@@ -317,7 +317,7 @@ model=nfet_01v8
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 470 750 0 1 {name=l69 sig_type=std_logic lab=RS2}
-C {devices/lab_pin.sym} 430 780 0 0 {name=l70 sig_type=std_logic lab=VNK}
+C {devices/lab_pin.sym} 430 780 0 0 {name=l70 sig_type=std_logic lab=VNKF}
 C {devices/lab_pin.sym} 470 810 0 1 {name=l71 sig_type=std_logic lab=RS3}
 C {devices/lab_pin.sym} 470 780 0 1 {name=l72 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 780 0 0 {name=MRSNK4
@@ -334,7 +334,7 @@ model=nfet_01v8
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 920 750 0 1 {name=l73 sig_type=std_logic lab=RS3}
-C {devices/lab_pin.sym} 880 780 0 0 {name=l74 sig_type=std_logic lab=VNK}
+C {devices/lab_pin.sym} 880 780 0 0 {name=l74 sig_type=std_logic lab=VNKF}
 C {devices/lab_pin.sym} 920 810 0 1 {name=l75 sig_type=std_logic lab=RS4}
 C {devices/lab_pin.sym} 920 780 0 1 {name=l76 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1350 780 0 0 {name=MRSNK5
@@ -351,7 +351,7 @@ model=nfet_01v8
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1370 750 0 1 {name=l77 sig_type=std_logic lab=RS4}
-C {devices/lab_pin.sym} 1330 780 0 0 {name=l78 sig_type=std_logic lab=VNK}
+C {devices/lab_pin.sym} 1330 780 0 0 {name=l78 sig_type=std_logic lab=VNKF}
 C {devices/lab_pin.sym} 1370 810 0 1 {name=l79 sig_type=std_logic lab=RS5}
 C {devices/lab_pin.sym} 1370 780 0 1 {name=l80 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 780 0 0 {name=MRSNK6
@@ -368,7 +368,7 @@ model=nfet_01v8
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1820 750 0 1 {name=l81 sig_type=std_logic lab=RS5}
-C {devices/lab_pin.sym} 1780 780 0 0 {name=l82 sig_type=std_logic lab=VNK}
+C {devices/lab_pin.sym} 1780 780 0 0 {name=l82 sig_type=std_logic lab=VNKF}
 C {devices/lab_pin.sym} 1820 810 0 1 {name=l83 sig_type=std_logic lab=RS6}
 C {devices/lab_pin.sym} 1820 780 0 1 {name=l84 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2250 780 0 0 {name=MRSNK7
@@ -385,7 +385,7 @@ model=nfet_01v8
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2270 750 0 1 {name=l85 sig_type=std_logic lab=RS6}
-C {devices/lab_pin.sym} 2230 780 0 0 {name=l86 sig_type=std_logic lab=VNK}
+C {devices/lab_pin.sym} 2230 780 0 0 {name=l86 sig_type=std_logic lab=VNKF}
 C {devices/lab_pin.sym} 2270 810 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2270 780 0 1 {name=l88 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1040 0 0 {name=CRG model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
@@ -630,7 +630,223 @@ model=pfet_01v8
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 470 1790 0 1 {name=lsfb1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 430 1820 0 0 {name=lsfb2 sig_type=std_logic lab=VPI}
+C {devices/lab_pin.sym} 430 1820 0 0 {name=lsfb2 sig_type=std_logic lab=VPIF}
 C {devices/lab_pin.sym} 470 1850 0 1 {name=lsfb3 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 470 1820 0 1 {name=lsfb4 sig_type=std_logic lab=VDD}
 T {follower source 1 uA, 4 fingers of the VPI unit} 490 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2080 0 0 {name=MPRPI
+W=0.42
+L=10
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 20 2050 0 1 {name=mprpi1 sig_type=std_logic lab=VPI}
+C {devices/lab_pin.sym} -20 2080 0 0 {name=mprpi2 sig_type=std_logic lab=VPI}
+C {devices/lab_pin.sym} 20 2110 0 1 {name=mprpi3 sig_type=std_logic lab=VPIF}
+C {devices/lab_pin.sym} 20 2080 0 1 {name=mprpi4 sig_type=std_logic lab=VPI}
+T {VPI filter pseudo-resistor, 190 GOhm at tt and 1 GOhm at ff_070C, own n-well on VPI so no junction leaks off VPIF} 40 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 2080 0 0 {name=MBYPI
+W=0.42
+L=0.35
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 470 2050 0 1 {name=mbypi1 sig_type=std_logic lab=VPI}
+C {devices/lab_pin.sym} 430 2080 0 0 {name=mbypi2 sig_type=std_logic lab=RSTB}
+C {devices/lab_pin.sym} 470 2110 0 1 {name=mbypi3 sig_type=std_logic lab=VPIF}
+C {devices/lab_pin.sym} 470 2080 0 1 {name=mbypi4 sig_type=std_logic lab=VPI}
+T {bypass while RST is high for fast start-up, n-well shared with the pseudo-resistor} 490 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2080 0 0 {name=MCFPI
+W=10
+L=10
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 920 2050 0 1 {name=mcfpi1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 880 2080 0 0 {name=mcfpi2 sig_type=std_logic lab=VPIF}
+C {devices/lab_pin.sym} 920 2110 0 1 {name=mcfpi3 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 2080 0 1 {name=mcfpi4 sig_type=std_logic lab=VDD}
+T {VPIF hold, about 0.9 pF to VDD} 940 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2340 0 0 {name=MPRNK
+W=0.42
+L=10
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 20 2310 0 1 {name=mprnk1 sig_type=std_logic lab=VNK}
+C {devices/lab_pin.sym} -20 2340 0 0 {name=mprnk2 sig_type=std_logic lab=VNK}
+C {devices/lab_pin.sym} 20 2370 0 1 {name=mprnk3 sig_type=std_logic lab=VNKF}
+C {devices/lab_pin.sym} 20 2340 0 1 {name=mprnk4 sig_type=std_logic lab=VNK}
+T {VNK filter pseudo-resistor, 190 GOhm at tt and 1 GOhm at ff_070C, own n-well on VNK so no junction leaks off VNKF} 40 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 2340 0 0 {name=MBYNK
+W=0.42
+L=0.35
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 470 2310 0 1 {name=mbynk1 sig_type=std_logic lab=VNK}
+C {devices/lab_pin.sym} 430 2340 0 0 {name=mbynk2 sig_type=std_logic lab=RSTB}
+C {devices/lab_pin.sym} 470 2370 0 1 {name=mbynk3 sig_type=std_logic lab=VNKF}
+C {devices/lab_pin.sym} 470 2340 0 1 {name=mbynk4 sig_type=std_logic lab=VNK}
+T {bypass while RST is high for fast start-up, n-well shared with the pseudo-resistor} 490 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2340 0 0 {name=MCFNK
+W=8
+L=8
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 920 2310 0 1 {name=mcfnk1 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 880 2340 0 0 {name=mcfnk2 sig_type=std_logic lab=VNKF}
+C {devices/lab_pin.sym} 920 2370 0 1 {name=mcfnk3 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 2340 0 1 {name=mcfnk4 sig_type=std_logic lab=VSS}
+T {VNKF hold, about 0.5 pF} 940 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2600 0 0 {name=MPRCP
+W=0.42
+L=10
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 20 2570 0 1 {name=mprcp1 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} -20 2600 0 0 {name=mprcp2 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} 20 2630 0 1 {name=mprcp3 sig_type=std_logic lab=VCPF}
+C {devices/lab_pin.sym} 20 2600 0 1 {name=mprcp4 sig_type=std_logic lab=VCP}
+T {VCP filter pseudo-resistor, 190 GOhm at tt and 1 GOhm at ff_070C, own n-well on VCP so no junction leaks off VCPF} 40 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 2600 0 0 {name=MBYCP
+W=0.42
+L=0.35
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 470 2570 0 1 {name=mbycp1 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} 430 2600 0 0 {name=mbycp2 sig_type=std_logic lab=RSTB}
+C {devices/lab_pin.sym} 470 2630 0 1 {name=mbycp3 sig_type=std_logic lab=VCPF}
+C {devices/lab_pin.sym} 470 2600 0 1 {name=mbycp4 sig_type=std_logic lab=VCP}
+T {bypass while RST is high for fast start-up, n-well shared with the pseudo-resistor} 490 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2600 0 0 {name=MCFCP
+W=5
+L=5
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 920 2570 0 1 {name=mcfcp1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 880 2600 0 0 {name=mcfcp2 sig_type=std_logic lab=VCPF}
+C {devices/lab_pin.sym} 920 2630 0 1 {name=mcfcp3 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 2600 0 1 {name=mcfcp4 sig_type=std_logic lab=VDD}
+T {VCPF hold, about 0.2 pF to VDD} 940 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2860 0 0 {name=MPRCN
+W=0.42
+L=10
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 20 2830 0 1 {name=mprcn1 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} -20 2860 0 0 {name=mprcn2 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 20 2890 0 1 {name=mprcn3 sig_type=std_logic lab=VCNF}
+C {devices/lab_pin.sym} 20 2860 0 1 {name=mprcn4 sig_type=std_logic lab=VCN}
+T {VCN filter pseudo-resistor, 190 GOhm at tt and 1 GOhm at ff_070C, own n-well on VCN so no junction leaks off VCNF} 40 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 2860 0 0 {name=MBYCN
+W=0.42
+L=0.35
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 470 2830 0 1 {name=mbycn1 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 430 2860 0 0 {name=mbycn2 sig_type=std_logic lab=RSTB}
+C {devices/lab_pin.sym} 470 2890 0 1 {name=mbycn3 sig_type=std_logic lab=VCNF}
+C {devices/lab_pin.sym} 470 2860 0 1 {name=mbycn4 sig_type=std_logic lab=VCN}
+T {bypass while RST is high for fast start-up, n-well shared with the pseudo-resistor} 490 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2860 0 0 {name=MCFCN
+W=5
+L=5
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 920 2830 0 1 {name=mcfcn1 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 880 2860 0 0 {name=mcfcn2 sig_type=std_logic lab=VCNF}
+C {devices/lab_pin.sym} 920 2890 0 1 {name=mcfcn3 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 2860 0 1 {name=mcfcn4 sig_type=std_logic lab=VSS}
+T {VCNF hold, about 0.2 pF} 940 2900 0 0 0.2 0.2 {}

@@ -29,8 +29,8 @@ Ileak sense 0 0.2p
 XCd out a sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 Rd a vbl 2.4meg
 
-* feedback capacitor copy with the probe in series
-Vprobe probe out dc 0 ac 0
+* feedback capacitor copy with the probe in series at AMP, ahead of the follower
+Vprobe probe xcsa.amp dc 0 ac 0
 Iprobe 0 probe dc 0 ac 0
 Cfcopy probe sense 1e-21
 
@@ -39,9 +39,9 @@ set noaskquit
 
 * take the closed-loop operating point
 op
-let out_closed = v(out)
+let out_closed = v(xcsa.amp)
 let g_closed = v(xcsa.g)
-echo "closed loop: OUT = $&out_closed V, G = $&g_closed V"
+echo "closed loop: AMP = $&out_closed V, G = $&g_closed V"
 set out_closed = "$&out_closed"
 
 * move the feedback capacitor outside the cell
@@ -52,21 +52,21 @@ echo "C_f = $&cf F moved to the probe"
 
 * check the operating point with the probe in
 op
-let out_probe = v(out)
+let out_probe = v(xcsa.amp)
 let g_probe = v(xcsa.g)
 let shift = abs(out_probe - $out_closed)
 let offset = abs(out_probe - g_probe)
-echo "probe in: OUT = $&out_probe V, G = $&g_probe V"
+echo "probe in: AMP = $&out_probe V, G = $&g_probe V"
 if out_probe < 0.2 | out_probe > {vsupply} - 0.2
-  echo "ERROR: OUT at $&out_probe V is not at a working level"
+  echo "ERROR: AMP at $&out_probe V is not at a working level"
   quit 1
 end
 if shift > 20m
-  echo "ERROR: the probe moved OUT by $&shift V"
+  echo "ERROR: the probe moved AMP by $&shift V"
   quit 1
 end
 if offset > 20m
-  echo "ERROR: OUT is $&offset V away from G"
+  echo "ERROR: AMP is $&offset V away from G"
   quit 1
 end
 
@@ -74,7 +74,7 @@ end
 alter vprobe acmag = 1
 alter iprobe acmag = 0
 ac dec 40 1k 1g
-let vx = v(out)
+let vx = v(xcsa.amp)
 let vy = v(probe)
 let tv = -vx / vy
 set voltage_plot = $curplot
@@ -98,6 +98,18 @@ if length(ugf) = 0
 end
 meas ac phase_at_ugf find loopdeg at = ugf
 let pm = 180 + phase_at_ugf
+
+* fold the unwrapped phase back into one turn
+let turn = 0
+while turn < 4
+  if pm > 180
+    let pm = pm - 360
+  end
+  if pm <= -180
+    let pm = pm + 360
+  end
+  let turn = turn + 1
+end
 let ugfm = ugf / 1e6
 echo "pm_deg = $&pm"
 echo "ugf_mhz = $&ugfm"

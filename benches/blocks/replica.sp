@@ -67,6 +67,8 @@ let vgf_nominal = v(xnominal.vgf)
 alter vgf3 dc = $&vgf_nominal
 alter vgf4 dc = $&vgf_nominal
 echo "VPI unit = $&unit A, stand-in = $&twice A, VGF = $&vgf_nominal V"
+let supply_nominal = v(supply)
+set supply_nominal = "$&supply_nominal"
 
 * measure G and M_f resistance with +-1 pA into G
 op
@@ -84,10 +86,10 @@ alter ig2 dc = 1p
 alter ig3 dc = 1p
 alter ig4 dc = 1p
 op
-let up1 = v(out1)
-let up2 = v(out2)
-let up3 = v(out3)
-let up4 = v(out4)
+let up1 = v(xnominal.amp)
+let up2 = v(xdouble.amp)
+let up3 = v(xnominalfixed.amp)
+let up4 = v(xdoublefixed.amp)
 set up1 = "$&up1"
 set up2 = "$&up2"
 set up3 = "$&up3"
@@ -97,10 +99,10 @@ alter ig2 dc = -1p
 alter ig3 dc = -1p
 alter ig4 dc = -1p
 op
-let rf1 = (v(out1) - $up1) / 2p
-let rf2 = (v(out2) - $up2) / 2p
-let rf3 = (v(out3) - $up3) / 2p
-let rf4 = (v(out4) - $up4) / 2p
+let rf1 = (v(xnominal.amp) - $up1) / 2p
+let rf2 = (v(xdouble.amp) - $up2) / 2p
+let rf3 = (v(xnominalfixed.amp) - $up3) / 2p
+let rf4 = (v(xdoublefixed.amp) - $up4) / 2p
 if rf1 <= 0 | rf2 <= 0 | rf3 <= 0 | rf4 <= 0
   echo "ERROR: a feedback resistance is not positive"
   quit 1
@@ -122,7 +124,7 @@ alter ig4 dc = 0
 alter vsupply dc = 1.62
 alter vrstb dc = 1.62
 dc ig1 0 -80p -0.5p
-let vds = v(out1) - v(xnominal.g)
+let vds = v(xnominal.amp) - v(xnominal.g)
 let pull_1v62 = 1
 meas dc pull_1v62 when vds = 0.15 cross = 1
 if pull_1v62 > 0
@@ -134,7 +136,7 @@ set isat_1v62 = "$&isat_pa_1v62"
 alter vsupply dc = 1.98
 alter vrstb dc = 1.98
 dc ig1 0 -80p -0.5p
-let vds = v(out1) - v(xnominal.g)
+let vds = v(xnominal.amp) - v(xnominal.g)
 let pull_1v98 = 1
 meas dc pull_1v98 when vds = 0.15 cross = 1
 if pull_1v98 > 0
@@ -144,17 +146,17 @@ end
 let isat_pa_1v98 = -pull_1v98 / 1p
 echo "isat_pa_1v62 = $isat_1v62"
 echo "isat_pa_1v98 = $&isat_pa_1v98"
-alter vsupply dc = {vsupply}
-alter vrstb dc = {vsupply}
+alter vsupply dc = $supply_nominal
+alter vrstb dc = $supply_nominal
 
-* step INJN down by 10 mV and take the gain at OUT
+* step INJN down by 10 mV and take the gain at AMP
 tran 10n 20u 0 20n
 let cinj = @c.xnominal.xcinj.c1[capacitance]
 let out_base = -1
 let out_peak = -1
-meas tran out_base find v(out1) at = 4.9u
-meas tran out_peak max v(out1) from = 5u to = 20u
-meas tran peak_time when v(out1) = out_peak
+meas tran out_base find v(xnominal.amp) at = 4.9u
+meas tran out_peak max v(xnominal.amp) from = 5u to = 20u
+meas tran peak_time when v(xnominal.amp) = out_peak
 if out_base < 0 | out_peak < 0
   echo "ERROR: charge step not measured"
   quit 1
