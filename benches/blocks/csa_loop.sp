@@ -1,10 +1,8 @@
 csa loop gain
-.include /tmp/tulip_dev/corner_tt.spice
 .include build/netlist/bias.spice
 .include build/netlist/csa.spice
 .option gmin=1e-15
-.param vsupply=1.80
-.temp 27
+.param vdd=1.8 vsupply={vdd}
 
 * supply and logic levels
 Vsupply supply 0 dc {vsupply}
@@ -57,7 +55,8 @@ let g_probe = v(xcsa.g)
 let shift = abs(out_probe - $out_closed)
 let offset = abs(out_probe - g_probe)
 echo "probe in: AMP = $&out_probe V, G = $&g_probe V"
-if out_probe < 0.2 | out_probe > {vsupply} - 0.2
+let supply_level = v(vdd)
+if out_probe < 0.2 | out_probe > supply_level - 0.2
   echo "ERROR: AMP at $&out_probe V is not at a working level"
   quit 1
 end

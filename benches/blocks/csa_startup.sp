@@ -1,12 +1,10 @@
 csa start-up
-.include /tmp/tulip_dev/corner_tt.spice
 .include build/netlist/bias.spice
 .include build/netlist/csa.spice
 .option gmin=1e-15
-.param vsupply=1.80
+.param vdd=1.8 vsupply={vdd}
 .param ramp=10u
 .param release={ramp + 51.2u}
-.temp 27
 
 * supply ramp and reset as the controller drives them
 Vsupply supply 0 dc {vsupply} pwl(0 0 {ramp} {vsupply})

@@ -1,8 +1,5 @@
 injsw block bench
-.include /tmp/tulip_dev/corner_tt.spice
-.include /tmp/tulip_dev/sc_hd.spice
 .include build/netlist/injsw.spice
-.temp 27
 .param vdd=1.80 vinjh=0.9 vstep=0.052
 
 * supplies

@@ -1,10 +1,7 @@
 shaper block bench
-.include /tmp/tulip_dev/corner_tt.spice
-.include /tmp/tulip_dev/sc_hd.spice
 .include build/netlist/shaper.spice
 .include build/netlist/disc.spice
 .include build/netlist/tdac.spice
-.temp 27
 .param vdd=1.80 q=1620
 .param vbl={vdd < 1.7 ? 0.85 : 0.8}
 
