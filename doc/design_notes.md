@@ -62,3 +62,26 @@ lasts about 45 us. The co-simulated controller now waits 3072 cycles.
 which is as weak as the sensor's own bias, so SENSE stayed at VDD. Driving SENSE from a buffered
 copy after RST fell then put a 0.46 V step on SENSE, a signal of about 1.5 million electrons. The
 hold now starts while RST still ties AMP to G and ends 2 us after RST falls.
+
+## Shaper, discriminator, DAC and injection switch
+
+**Weak-inversion strings slewed.** The first pseudo-resistor strings ran in weak inversion with one
+gate voltage, so the string acted as one long device and the peak moved from 1.85 to 2.44 us
+between 100 and 1620 e. A capacitor from A to VSS now divides the swing at A, and the strings run in
+moderate inversion with their bodies on VBL and the replica current as high as the headroom at
+ss_000C_1v62 allows.
+
+**M_i dominates the remaining nonlinearity.** With M_d replaced by a resistor, M_i alone gave 16.8%
+of peak-time movement, against 1.5% for M_d alone, because M_i's channel rises with SH. This is
+still open.
+
+**No headroom for the pfet_01v8 mirror at 1.62 V.** Its V_SG was 1.1 to 1.28 V. The mirror is now
+pfet_01v8_lvt, W = 6 um, L = 6 um.
+
+**Trip delayed on a ramp.** A large second-stage PMOS put about 580 fF on the first-stage output, and
+the trip point came 2.4 mV late on a ramp. The second-stage device is now W = 2 um, L = 1 um.
+
+**Slow injection edge at the slow corner.** The injecting transmission gate took 134 ns at ss with
+VINJL at 0.85 V. Its devices are now a W = 4 um nfet and a W = 4 um, L = 0.35 um pfet_01v8_lvt.
+
+**Slow return at a high VINJH.** At VINJH of 1.45 V the return took 37 us. The benches use 1.2 V.
