@@ -10,8 +10,11 @@ Rsupply supply vdd 10
 Cdecouple vdd 0 100p
 
 * Controller in Icarus, clocked on the digital side
+* Icarus cannot step back. Its outputs reach the circuit 100 ns late, more than seven 10 ns steps,
+* so a time step that ngspice rejects and cuts by eight after a controller edge still ends past
+* the time that Icarus has reached.
 acal [disc_d] [t3_d t2_d t1_d t0_d cal_inj_d rst_d done_d] controller
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/tulip_cal_cosim.vvp"] delay=1n
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/tulip_cal_cosim.vvp"] delay=100n
 
 * Test injections after calibration, on the same INJ line
 * Calibration ends near 272 us. Tests start at 277 us, one every 36 us: 1620 e twice, zero

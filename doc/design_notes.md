@@ -49,9 +49,12 @@ analysis ("This VVP simulation has already run"), so `hits_cal` measures a copy 
 single transient (a 1 V step into a 1 fF integrator) and schedules VINJL in real electrons from it.
 
 **Time reversal in the Icarus shim.** A rejected time step right after a controller edge made
-ngspice ask the shim for an earlier time than Icarus had reached. Delaying the controller's
-outputs by 1 ns in d_cosim, a 10 ns step limit and a reset that starts at 20 ns removed it at all
-three corners.
+ngspice ask the shim for an earlier time than Icarus had reached, and the run printed an error. A
+1 ns output delay removed it at first, and it came back at tt after the bias filters went in.
+ngspice cuts a rejected step by up to eight, so the controller's outputs now reach the circuit
+100 ns after its edges, more than seven 10 ns steps, and the retried step always ends past the
+time that Icarus has reached. The reset in the co-simulation wrapper starts at 20 ns, since a
+reset edge in the first nanosecond hit the same trap.
 
 **Calibration on an unsettled shaper.** With 1024 cycles between RST release and the first
 injection, SH was still 3.9 mV above VBL at the first injection, so the first bit fired on the
