@@ -62,7 +62,7 @@ adisc [%vd(shaped threshold)] [disc_d] discriminate
 .control
 set noaskquit
 save v(t3b) v(t2b) v(t1b) v(t0b) v(doneb) v(injb) v(shaped) v(threshold)
-tran 50n 230u
+tran 50n 290u
 rusage time
 
 * Report each trial code and its outcome
