@@ -1,9 +1,6 @@
 disc block bench
-.include /tmp/tulip_dev/corner_tt.spice
-.include /tmp/tulip_dev/sc_hd.spice
 .include build/netlist/disc.spice
 .include build/netlist/tdac.spice
-.temp 27
 .param vdd=1.80 code=8
 .param vbl={vdd < 1.7 ? 0.85 : 0.8}
 .param b3={floor(code/8)} b2={floor(code/4)-2*floor(code/8)}
@@ -59,22 +56,26 @@ foreach c 0 8 15
   alterparam code=$c
   reset
   tran 50n 470u
-  let ttrip = -1
-  meas tran ttrip when v(disc)=0.9 rise=1
-  if ttrip < 25u
-    echo "no trip inside the ramp"
+
+  * locate the single rising edge of DISC after the ramp starts
+  let n = length(time)
+  let above = (v(disc) gt 0.9) * (time gt 25u)
+  let k = floor(n - mean(above)*n + 0.5)
+  let flips = floor(mean(abs(above[1,n-1] - above[0,n-2]))*(n-1) + 0.5)
+  if flips <> 1
+    echo "no single trip inside the ramp at code $c"
     set failed = 1
-    let ttrip = 25u
+    let k = n - 1
   end
-  meas tran vtrip find v(sh) at=ttrip
-  meas tran vref find v(vbl) at=ttrip
+  let w = (0.9 - v(disc)[k-1]) / (v(disc)[k] - v(disc)[k-1])
+  let vtrip = v(sh)[k-1] + w*(v(sh)[k] - v(sh)[k-1])
+  let vref = v(vbl)[k-1] + w*(v(vbl)[k] - v(vbl)[k-1])
   let thr_mv = (vtrip - vref)*1e3
   echo "thr_mv_$c = $&thr_mv"
   if $c = 8
-    meas tran idd_disc avg i(vddd) from=5u to=20u
-    meas tran idd_tdac avg i(vddt) from=5u to=20u
-    let idd_disc_ua = idd_disc*1e6
-    let idd_tdac_ua = idd_tdac*1e6
+    let idle = (time gt 5u) * (time lt 20u)
+    let idd_disc_ua = 1e6 * mean(i(vddd) * idle) / mean(idle)
+    let idd_tdac_ua = 1e6 * mean(i(vddt) * idle) / mean(idle)
     echo "idd_disc_ua = $&idd_disc_ua"
     echo "idd_tdac_ua = $&idd_tdac_ua"
   end
@@ -88,18 +89,24 @@ foreach c 0 8 15
   alterparam code=$c
   reset
   dc VSH -0.005 0.02 0.00002
-  let vdc = -1
-  meas dc vdc when v(disc)=0.9 rise=1
-  if vdc < -0.004
+  let vin = v(sh) - v(vbl)
+  let n = length(vin)
+  let above = v(disc) gt 0.9
+  let k = floor(n - mean(above)*n + 0.5)
+  let flips = floor(mean(abs(above[1,n-1] - above[0,n-2]))*(n-1) + 0.5)
+  if flips <> 1
+    echo "no single static trip at code $c"
     set failed = 1
+    let k = n - 1
   end
-  let thr_dc_mv = vdc*1e3
+  let w = (0.9 - v(disc)[k-1]) / (v(disc)[k] - v(disc)[k-1])
+  let thr_dc_mv = 1e3 * (vin[k-1] + w*(vin[k] - vin[k-1]))
   echo "thr_dc_mv_$c = $&thr_dc_mv"
   if $c = 8
     let gain = abs(deriv(v(xd.o2)))
     let gain_db = 20*log10(vecmax(gain))
     echo "gain_db = $&gain_db"
-    if gain_db < 40
+    if gain_db < 60
       set failed = 1
     end
   end
