@@ -58,14 +58,9 @@ C {lab_pin.sym} 1020 -200 0 0 {name=l37 sig_type=std_logic lab=VBL}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -200 0 0 {name=MD7 W=0.42 L=10 model=nfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 1220 -230 0 0 {name=l38 sig_type=std_logic lab=D6}
 C {lab_pin.sym} 1180 -200 0 0 {name=l39 sig_type=std_logic lab=VGR}
-C {lab_pin.sym} 1220 -170 0 0 {name=l40 sig_type=std_logic lab=D7}
+C {lab_pin.sym} 1220 -170 0 0 {name=l40 sig_type=std_logic lab=VBL}
 C {lab_pin.sym} 1220 -200 0 0 {name=l41 sig_type=std_logic lab=VBL}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -200 0 0 {name=MD8 W=0.42 L=10 model=nfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 1420 -230 0 0 {name=l42 sig_type=std_logic lab=D7}
-C {lab_pin.sym} 1380 -200 0 0 {name=l43 sig_type=std_logic lab=VGR}
-C {lab_pin.sym} 1420 -170 0 0 {name=l44 sig_type=std_logic lab=VBL}
-C {lab_pin.sym} 1420 -200 0 0 {name=l45 sig_type=std_logic lab=VBL}
-T {M_d: eight replica units in series, about 45 Mohm, body in an isolated p-well at VBL} 0 -300 0 0 0.25 0.25 {}
+T {M_d: seven replica units in series, about 39 Mohm, body in an isolated p-well at VBL} 0 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MI1 W=0.42 L=10 model=nfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l46 sig_type=std_logic lab=A}
 C {lab_pin.sym} -20 100 0 0 {name=l47 sig_type=std_logic lab=VGR}
@@ -84,14 +79,9 @@ C {lab_pin.sym} 420 100 0 0 {name=l57 sig_type=std_logic lab=VBL}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=MI4 W=0.42 L=10 model=nfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 620 70 0 0 {name=l58 sig_type=std_logic lab=I3}
 C {lab_pin.sym} 580 100 0 0 {name=l59 sig_type=std_logic lab=VGR}
-C {lab_pin.sym} 620 130 0 0 {name=l60 sig_type=std_logic lab=I4}
+C {lab_pin.sym} 620 130 0 0 {name=l60 sig_type=std_logic lab=SH}
 C {lab_pin.sym} 620 100 0 0 {name=l61 sig_type=std_logic lab=VBL}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 100 0 0 {name=MI5 W=0.42 L=10 model=nfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 820 70 0 0 {name=l62 sig_type=std_logic lab=I4}
-C {lab_pin.sym} 780 100 0 0 {name=l63 sig_type=std_logic lab=VGR}
-C {lab_pin.sym} 820 130 0 0 {name=l64 sig_type=std_logic lab=SH}
-C {lab_pin.sym} 820 100 0 0 {name=l65 sig_type=std_logic lab=VBL}
-T {M_i: five replica units in series, tau_i about 1.2 us with C_i} 0 0 0 0 0.25 0.25 {}
+T {M_i: four replica units in series, peak of 1620 e under 2 us at ss} 0 0 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 100 0 0 {name=CI model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 70 0 0 {name=l66 sig_type=std_logic lab=SH}
 C {lab_pin.sym} 1400 130 0 0 {name=l67 sig_type=std_logic lab=VSS}
