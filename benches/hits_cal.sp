@@ -76,8 +76,10 @@ Binjl vinjl_src 0 V = 1.2 - v(sched) * 1000 * 1.602e-19 / (max(v(copy_q), 0.1) *
 
 .control
 set noaskquit
+
+* Start from every node at 0 V, as the supply ramp does
 save v(xchan.sh) v(xchan.vbl) v(vdd) v(disc) v(t3_s) v(t2_s) v(t1_s) v(t0_s) v(done_s) v(copy_q) v(vinjl)
-tran 10n 470u 0 10n
+tran 10n 470u 0 10n uic
 set tranplot = $curplot
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 let cinj_ff = v(copy_q)[length(v(copy_q)) - 1]

@@ -131,12 +131,17 @@ C {lab_pin.sym} 1580 -40 0 0 {name=l80 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1620 -10 0 0 {name=l81 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 -40 0 0 {name=l82 sig_type=std_logic lab=VSS}
 T {one VBN unit, MR keeps 125 nA} 1640 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 120 0 0 {name=MD W=0.42 L=20 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 120 0 0 {name=MD1 W=0.42 L=10 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 1420 90 0 0 {name=l83 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1380 120 0 0 {name=l84 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 1420 150 0 0 {name=l85 sig_type=std_logic lab=TR}
+C {lab_pin.sym} 1420 150 0 0 {name=l85 sig_type=std_logic lab=DM}
 C {lab_pin.sym} 1420 120 0 0 {name=l86 sig_type=std_logic lab=VSS}
-T {long diode puts VCN about 0.85 V above TR, so VCN follows VBL and the corner} 1440 140 0 0 0.2 0.2 {}
+T {long diode, two L = 10 um halves since one L = 20 um device fails the first time point at ss, puts VCN about 0.85 V above TR} 1440 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1000 0 0 {name=MD2 W=0.42 L=10 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 3020 970 0 0 {name=l85a sig_type=std_logic lab=DM}
+C {lab_pin.sym} 2980 1000 0 0 {name=l84a sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 3020 1030 0 0 {name=l85b sig_type=std_logic lab=TR}
+C {lab_pin.sym} 3020 1000 0 0 {name=l86a sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 200 0 0 {name=M5 W=0.5 L=1 model=pfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 0 {name=l87 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 200 0 0 {name=l88 sig_type=std_logic lab=O1}
