@@ -61,24 +61,24 @@ C {lab_pin.sym} 280 360 0 0 {name=l39 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 320 390 0 0 {name=l40 sig_type=std_logic lab=VINJH}
 C {lab_pin.sym} 320 360 0 0 {name=l41 sig_type=std_logic lab=VSS}
 T {reference diode on VINJH} 340 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 360 0 0 {name=MLN W=0.42 L=20 model=nfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 360 0 0 {name=MLN W=0.42 L=5 model=nfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 620 330 0 0 {name=l42 sig_type=std_logic lab=VINJH}
 C {lab_pin.sym} 580 360 0 0 {name=l43 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 620 390 0 0 {name=l44 sig_type=std_logic lab=X}
 C {lab_pin.sym} 620 360 0 0 {name=l45 sig_type=std_logic lab=VSS}
-T {1/190 of the reference, about 0.6 nA} 640 380 0 0 0.2 0.2 {}
+T {1/48 of the reference, about 2.5 nA, returns 40 mV in about 4 us} 640 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 200 0 0 {name=MRP W=4 L=1 model=pfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 0 {name=l46 sig_type=std_logic lab=VINJH}
 C {lab_pin.sym} 980 200 0 0 {name=l47 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 1020 230 0 0 {name=l48 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 1020 200 0 0 {name=l49 sig_type=std_logic lab=VINJH}
 T {reference diode, n-well at VINJH} 1040 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 200 0 0 {name=MLP W=0.42 L=20 model=pfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 200 0 0 {name=MLP W=0.42 L=5 model=pfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 1320 170 0 0 {name=l50 sig_type=std_logic lab=VINJH}
 C {lab_pin.sym} 1280 200 0 0 {name=l51 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 1320 230 0 0 {name=l52 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1320 200 0 0 {name=l53 sig_type=std_logic lab=VINJH}
-T {saturates at about 0.6 nA, so the return is a slow ramp} 1340 220 0 0 0.2 0.2 {}
+T {saturates at about 2.5 nA, so the return is a ramp of a few microseconds} 1340 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=MBN1 W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 1020 470 0 0 {name=l54 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 980 500 0 0 {name=l55 sig_type=std_logic lab=VBN}
