@@ -88,3 +88,38 @@ the trip point came 2.4 mV late on a ramp. The second-stage device is now W = 2 
 VINJL at 0.85 V. Its devices are now a W = 4 um nfet and a W = 4 um, L = 0.35 um pfet_01v8_lvt.
 
 **Slow return at a high VINJH.** At VINJH of 1.45 V the return took 37 us. The benches use 1.2 V.
+
+**Kickback into SH when the discriminator fired.** SH jumped 4 to 6 mV when DISC switched. The
+second stage's sinks had their gates on the shared VBN, so O2's falling edge pulled VBN down by
+9 mV through their gate-drain capacitance, and every VBN mirror in the channel moved with it. The
+second-stage sinks now take their gate from a local diode. O1 also railed low at idle, so the
+cascode on IOP dropped out and IOP swung by 0.25 V at each firing. A wide low-Vt clamp now holds O1
+about 0.2 V above IOP at idle. The SH peak at 1620 e moves by less than 0.07 mV between a firing and
+a quiet discriminator at all three corners.
+
+**Ramp trip above the static trip.** The VBL-side input device sat in triode at idle (0.06 V across
+it), so the trip on a ramp came 0.4 to 1.9 mV above the static one. The cascode gate is now taken
+from a replica of the pair's source, so every first-stage device keeps at least 0.19 V across it at
+idle and at the trip. The difference is now 0.02 to 0.06 mV.
+
+**Discriminator over its current budget.** The disc and DAC drew 3.0 uA. The tail is now 1.25 uA
+and the second stage 250 nA, for 2.2 uA in all, with the gain at 72 to 90 dB.
+
+**No start from 0 V at the slow corner, again.** After the discriminator change, `hits_cal` at
+ss_000C_1v62 failed at its first time point. The new replica diode was one nfet with L = 20 um, the
+same device that had stopped the bias. It is now two L = 10 um devices in series.
+
+**Peak past 2 us at the slow corner.** With the kickback gone, the 1620 e peak at ss_000C_1v62
+came at 2.06 us. M_d is now seven replica units and M_i four, which gives 1.24, 1.50 and 1.73 us at
+ff, tt and ss.
+
+**Return too slow at the slow corner.** The injection switch returned INJN at 0.6 nA into 250 fF,
+and at ss the second of two 1620 e injections 36 us apart gave 6.1 mV at SH against 9.7 mV for the
+first. The limiters are now L = 5 um, about 2.5 nA, and the return takes 4.6 us at ss. The current
+into SENSE during the return is still under 0.1 pA, far below I_sat.
+
+## Layout notes
+
+The shaper's pseudo-resistor strings and their replica have their bodies on VBL, the injection
+switch's PMOS limiter has its n-well on VINJH, and each bias filter in the charge amplifier has its
+n-well on its own line. Each needs an isolated well when the cells are drawn.
