@@ -43,6 +43,7 @@ $(COSIM): rtl/tulip_cal.sv benches/cosim/tulip_cal_cosim.sv | tools
 # Show the main job at typical
 hits: netlist cosim
 	signoff sim $(CONFIG) hits_tt --corner tt_027C_1v80
+	@grep -h -E '^(cinj_ff|injection|zero-charge|sensor pulse)' $(BUILD)/signoff/tulip_pixel.sim.hits_tt/spec/hits_tt/tt_027C_1v80/run.log
 
 # Run one bench at one corner
 sim: netlist cosim
