@@ -21,7 +21,38 @@ by a binary search with on-chip test injections.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (no block is drawn yet) and was made by
+`make check` on a clean clone on 2026-12-21, whose `signoff run signoff/tulip_pixel.toml` ran
+every bench at the three locked corners. The verdict of that run was `SIGNOFF OPEN`: the rows
+marked open are listed in `signoff/pending`.
+
+| Row | Limit | Worst | Corner | Source | Status |
+|---|---|---|---|---|---|
+| hits_tt_1620, 1620 e injections that fire at mid code | at least 100% | 100% | tt_027C_1v80 | schematic | met |
+| hits_tt_zero, zero-charge injections that fire | at most 0% | 0% | tt_027C_1v80 | schematic | met |
+| hits_cal_1620, 1620 e with the controller's code | at least 100% | 100% | all three | schematic | met |
+| hits_cal_zero, zero charge with the controller's code | at most 0% | 0% | all three | schematic | met |
+| enc, ENC at SH (estimate from .noise) | at most 80 e | 75.5 e | ff_070C_1v98 | schematic | met |
+| tpeak, peaking time at 1620 e | 0.8 to 2.0 us | 1.24 to 1.73 us | ff, ss | schematic | met |
+| pm, loop phase margin with the 220 fF sensor | at least 55 deg | 60.7 deg | ff_070C_1v98 | schematic | met |
+| startup, supply ramp to settled VGF, G, AMP and OUT | at most 100 us | not settled at 320 us | ff_070C_1v98 | schematic | open (71 and 75 us at tt and ss) |
+| power, idle supply power | at most 36 uW | 23.7 uW | tt_027C_1v80 | schematic | met |
+| disp_after, dispersion after trim | at most 50 e | | | model | not built |
+| agree, model against transistors | at most 40 e | | | model | not built |
+| ctrl_bench, ctrl_reset, ctrl_route, ctrl_setup, ctrl_hold | | | | logic | not built |
+| enc_stretch (stretch) | at most 60 e | 75.5 e | ff_070C_1v98 | schematic | missed, gates nothing |
+| disp_before (stretch) | at most 150 e | | | model | not built |
+| replica_rf, M_f resistance at twice the input current | 0.8 to 1.2 | 0.951 | ss_000C_1v62 | schematic | met (3.06 with a fixed gate at tt) |
+| hits_cal_above, 830 e plus one step fires | at least 100% | 100% | all three | schematic | met |
+| hits_cal_below, 830 e less two steps stays quiet | at most 0% | 0% | all three | schematic | met |
+| train, SH peaks of four injections | at most 0.1 mV | 0.031 mV | tt_027C_1v80 | schematic | met |
+| tpeak_linear, peak time from 100 e to 1620 e | at most 10% | 27.0% | ff_070C_1v98 | schematic | open |
+| vbl, baseline level | at most 0.85 V | 0.793 V | ss_000C_1v62 | schematic | met |
+
+The controller found codes 7, 6 and 8 at tt_027C_1v80, ss_000C_1v62 and ff_070C_1v98. With one
+injection a step, a whole calibration takes 2 + 2048 + SETTLE + 4 x 1441 cycles of 40 MHz: 1 056 390
+cycles (26.4 ms) with the default SETTLE, 8838 with a SETTLE of 1024 (Icarus bench) and 10 886 with
+the 3072 of the co-simulation.
 
 ## Getting started
 
@@ -32,7 +63,7 @@ only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on
 `signoff/pending`.
 
 ```
-make hits     # the main job at typical: calibration-free hits at mid code, printing what fired
+make hits     # the main job at typical: 1620 e and zero-charge injections at mid code, printing what fired
 make check    # what CI runs: the project's tests, then signoff run on signoff/tulip_pixel.toml
 ```
 
