@@ -29,7 +29,7 @@ part stands in ``signoff/pending``.
      - breaks tpeak
      - Pseudo-resistors are strings with replica gates, each device under about U_T at 1620 e.
      - ``pulse`` prints peak and peak time at 100, 400, 830, 1200 and 1620 e. Row
-       ``tpeak_linear``.
+       ``tpeak_linear`` is still open at 22 to 27%, mostly from M_f's saturated decay.
    * - R3
      - Time constants follow R_poly times C_MIM, so a 1.0 us peak at typical falls under 0.8 us at
        the fast corner.
@@ -92,7 +92,8 @@ part stands in ``signoff/pending``.
      - degrades margin
      - The replica of M_f is m separate unit copies, and the input replica's drain is cascoded to
        the fold node's level.
-     - ``replica`` prints I_sat at 1.62 and 1.98 V at every corner. Row ``replica_rf``.
+     - ``replica`` prints I_sat at 1.62 and 1.98 V at every corner, and the resistance ratio
+       with a fixed gate beside it. Row ``replica_rf``.
    * - R13
      - A 3 fF MIM is below the Magic generator's minimum, which clamps it silently to 9.2 fF.
      - breaks the gain budget
@@ -102,7 +103,8 @@ part stands in ``signoff/pending``.
      - A common-source second stage behind diode loads compares against an absolute V_GS.
      - breaks dispersion
      - Current-mirror first stage with cascodes, total gain at least 1000.
-     - ``benches/blocks/disc.sp`` prints the trip point and gain.
+     - ``benches/blocks/disc.sp`` (bench ``block_disc``, run by hand) prints the trip points at
+       codes 0, 8 and 15, the static trip and the gain.
    * - R15
      - A slewing shaper peaks 0.8 us before the 4 us read at the slow corner.
      - degrades margin
@@ -142,7 +144,7 @@ part stands in ``signoff/pending``.
        longer.
      - breaks CI time
      - tulip_cal's clock is generated on the digital side of d_cosim.
-     - CPU time of each bench is kept in the closing record of each CI run.
+     - The README gives each bench's CPU time at one corner and the time of a whole CI run.
    * - R22
      - The input device gives 25 e white and 40 e 1/f noise, so the total reaches 62 to 66 e.
      - degrades margin

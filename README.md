@@ -131,3 +131,16 @@ run by CI. `tests/run` holds the project's own tests (the controller's Icarus be
 co-simulation harness). The open items are listed in `signoff/pending`, and
 `doc/design_review.rst` and `doc/design_notes.md` keep the review of the plan and the failures met
 while designing.
+
+The CPU time of each bench at tt_027C_1v80, from `make sim` on an 8-core machine on 2026-12-21
+(user seconds, with signoff's own start-up of about half a second):
+
+| Bench | CPU s | Bench | CPU s |
+|---|---|---|---|
+| loop | 2.2 | power | 2.0 |
+| startup | 2.7 | hits_tt | 6.8 |
+| noise | 2.8 | hits_cal | 16.5 |
+| pulse | 4.8 | replica | 37.8 |
+
+The whole of `.ci/run` on a clean clone took 3 min 13 s of wall time and 13.5 min of CPU on the
+same machine, including the two bench-guard faults.
