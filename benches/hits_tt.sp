@@ -7,22 +7,8 @@ hits_tt bench: 1620 e and zero-charge injections at mid code
 * Test-pulse low level, set from the measured C_inj
 Vinjl vinjl_src 0 dc {vinjh} ac 0 pwl(0 {vinjh} 1 {vinjh})
 
-* Supply through its source impedance
-Vsupply supply 0 dc {vdd}
-Rsupply supply vdd 10
-Cdecouple vdd 0 100p
-
-* Logic inputs at mid code, reset released
-Vrst rst_src 0 0
-Rrst rst_src rst_in 1k
-Vt3 t3_src 0 {vdd}
-Rt3 t3_src t3_in 1k
-Vt2 t2_src 0 0
-Rt2 t2_src t2_in 1k
-Vt1 t1_src 0 0
-Rt1 t1_src t1_in 1k
-Vt0 t0_src 0 0
-Rt0 t0_src t0_in 1k
+* Supply and logic inputs at mid code, reset released
+.include benches/steady.spice
 
 * Injections in the controller's pattern, 2 us setup, 4 us high, 30 us return
 Vinj inj_src 0 pulse(0 {vdd} 2u 2n 2n 4u {period})
