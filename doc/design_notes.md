@@ -36,7 +36,30 @@ transient's end time, and exit 1 on any miss.
 
 **Bias noise multiplied into the input.** The first channel noise run gave 429 e at tt, almost
 all from the bias: the 0.25 uA diode that makes VPI feeds a 7 uA fold source, so the reference's
-current noise reaches the fold node 28 times larger.
+current noise reaches the fold node 28 times larger, and VNK, VCP and VCN add theirs. Each of the
+four lines is now filtered inside the charge amplifier by a pfet_01v8_lvt pseudo-resistor
+(W = 0.42 um, L = 10 um, 1 to 40 000 GOhm over the corners) into a MOS hold capacitor of 0.2 to
+0.9 pF, with a switch that bypasses the pseudo-resistor while RST is high so that start-up stays
+fast. The pseudo-resistor's gate, source and n-well sit on the line, so no reverse-biased junction
+on the held node pulls it off. The held lines sit within 1.6 mV of the bias lines at every corner.
+ENC fell to 78 to 87 e.
+
+**A pseudo-resistor with its well on VDD.** The first filters had their n-well on VDD, which gave
+10^13 to 10^16 Ohm, so junction leakage and gmin set the held node instead of the line. Moving the
+well onto the line fixed it.
+
+**Gate capacitance magnified by the AC coupling.** With C_c at 300 fF, the input device's gate
+capacitance counts as C_g (1 + (C_sensor + C_f) / C_c), 1.78 C_g, in the noise. A larger input
+device made ENC worse (91 to 111 e against 82 e at ss). C_c is now 1 pF, and ENC is 67, 64 and
+76 e at tt, ss and ff. The larger C_c also passes a larger share of SENSE's movement into M_f, 82%
+instead of 58%, which the start-up at 70 C feels.
+
+**Filtering VBL lowered the gain.** An ideal filter on VBL took the gain at ss from 5.8 to
+4.7 uV/e, because M_d returns signal current into VBL. VBL is left low-impedance.
+
+**Halving I_sat did not lower ENC.** Twenty replica copies (I_sat about 11 pA) cut M_f's share, but
+the longer decay integrated more leakage shot noise, and ENC at ff moved only from 88.5 to 84 e.
+The replica keeps ten copies.
 
 ## Channel benches
 
