@@ -124,7 +124,10 @@ move SENSE from VDD to its operating level. The co-simulation wrapper sets SETTL
 ## Verification
 
 Every bench is a plain ngspice deck in `benches/` that includes the channel and
-`benches/fixture.spice` (sensor, leakage, test-pulse levels, DISC load). `signoff run` runs them
+`benches/fixture.spice` (sensor, leakage, test-pulse levels, DISC load), and most include
+`benches/steady.spice` (supply and logic inputs at mid code). The sensor's leakage is a diode of
+0.2 pA at 27 C that reaches 50 pA at 70 C, so the hot corner carries the worst leakage that the
+channel must take. `signoff run` runs them
 at the three locked corners. `hits_cal` runs `tulip_cal` in Icarus through ngspice's d_cosim with its
 clock on the digital side. The block benches in `benches/blocks/` are for design work and are not
 run by CI. `tests/run` holds the project's own tests (the controller's Icarus bench and the
