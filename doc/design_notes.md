@@ -61,6 +61,22 @@ instead of 58%, which the start-up at 70 C feels.
 the longer decay integrated more leakage shot noise, and ENC at ff moved only from 88.5 to 84 e.
 The replica keeps ten copies.
 
+## Controller
+
+**Outputs unknown after a reset held from time zero.** A reset that is low from the first instant
+gives the asynchronous reset no edge in simulation, so the outputs stayed x. The Icarus bench and
+the co-simulation wrapper start rst_n high and drive it low shortly after.
+
+**A wrong comparison that the bench could not see.** Writing the decision with `>` instead of `>=`
+passed every random firing curve. The bench now has cases where exactly half the injections fire,
+at reps 1 and 5, and they catch it.
+
+**Random cases that failed by chance.** A tolerance of one code failed at reps 1 on another seed.
+The bench now computes the range of codes that a correct search can reach from the firing curve.
+
+**Comparisons read as redirections.** In the co-simulation deck, `let x = a < b` sent output to a
+file named b, so the code checks passed on undefined values. The decks use `lt`, `eq` and `ne`.
+
 ## Channel benches
 
 **C_inj calibration through VINJH read 0.27 fF.** With INJ low, INJN reaches VINJH only through the
