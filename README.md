@@ -145,5 +145,5 @@ The CPU time of each bench at tt_027C_1v80, from `make sim` on an 8-core machine
 | noise | 2.8 | hits_cal | 16.5 |
 | pulse | 4.8 | replica | 37.8 |
 
-The whole of `.ci/run` on a clean clone took 3 min 13 s of wall time and 13.5 min of CPU on the
+The whole of `.ci/run` on a clean clone took 3 min 33 s of wall time and 15.0 min of CPU on the
 same machine, including the two bench-guard faults.
