@@ -162,3 +162,17 @@ into SENSE during the return is still under 0.1 pA, far below I_sat.
 The shaper's pseudo-resistor strings and their replica have their bodies on VBL, the injection
 switch's PMOS limiter has its n-well on VINJH, and each bias filter in the charge amplifier has its
 n-well on its own line. Each needs an isolated well when the cells are drawn.
+
+## Bench slips
+
+**Phase margin read off an unwrapped phase.** The loop benches took the loop gain's continuous
+phase at crossover, so a margin of 72.9 degrees printed as 432.9. Both loop benches now fold the
+phase into one turn before adding 180 degrees.
+
+**Replica bench left at the high supply.** After the I_sat sweep at 1.98 V, `alter vsupply dc =
+{vsupply}` failed inside `.control`, so the gain transient ran at 1.98 V. The bench now stores the
+nominal supply and restores it.
+
+**A bench's own miss read as a simulator error.** Lines that began with "error:" made signoff void
+the whole run, so a peak at the window's edge could not fail its row as a figure. The benches now
+print such a miss as "miss:" and give the row a failing value (999 us, 9999 us or -1 degrees).
