@@ -590,7 +590,7 @@ C {devices/lab_pin.sym} 920 1300 0 1 {name=l131 sig_type=std_logic lab=VSS}
 T {125 nA} 940 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1350 1300 0 0 {name=MCPL
 W=0.42
-L=0.84
+L=4
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

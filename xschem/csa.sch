@@ -68,8 +68,8 @@ mult=1}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l9 sig_type=std_logic lab=AMP}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l10 sig_type=std_logic lab=VCPF}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l11 sig_type=std_logic lab=FOLD}
-C {devices/lab_pin.sym} 920 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {fold cascode 1 uA, weak inversion for gm at the fold pole} 940 40 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 0 0 1 {name=l12 sig_type=std_logic lab=FOLD}
+T {fold cascode 1 uA, weak inversion for gm at the fold pole, own n-well on FOLD} 940 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1350 0 0 0 {name=MCN
 W=2
 L=0.5
@@ -193,9 +193,9 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l41 sig_type=std_logic lab=SENSE}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l42 sig_type=std_logic lab=SENSE}
-C {devices/lab_pin.sym} 20 490 0 1 {name=l43 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 520 0 1 {name=l44 sig_type=std_logic lab=VDD}
-T {sensor bias diode, carries the leakage} 40 560 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 490 0 1 {name=l43 sig_type=std_logic lab=VSQ}
+C {devices/lab_pin.sym} 20 520 0 1 {name=l44 sig_type=std_logic lab=VSQ}
+T {sensor bias diode, carries the leakage from the quiet level VSQ} 40 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 450 520 0 0 {name=MSRS
 W=0.42
 L=0.35
@@ -211,9 +211,9 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 470 550 0 1 {name=l45 sig_type=std_logic lab=SENSE}
 C {devices/lab_pin.sym} 430 520 0 0 {name=l46 sig_type=std_logic lab=RSTB}
-C {devices/lab_pin.sym} 470 490 0 1 {name=l47 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 470 520 0 1 {name=l48 sig_type=std_logic lab=VDD}
-T {sensor precharge switch} 490 560 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 470 490 0 1 {name=l47 sig_type=std_logic lab=VSQ}
+C {devices/lab_pin.sym} 470 520 0 1 {name=l48 sig_type=std_logic lab=VSQ}
+T {reset switch, pulls SENSE to VSQ} 490 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 520 0 0 {name=MRIN
 W=1.71
 L=0.5
@@ -266,8 +266,8 @@ mult=1}
 C {devices/lab_pin.sym} 1820 550 0 1 {name=l57 sig_type=std_logic lab=RG}
 C {devices/lab_pin.sym} 1780 520 0 0 {name=l58 sig_type=std_logic lab=VCPF}
 C {devices/lab_pin.sym} 1820 490 0 1 {name=l59 sig_type=std_logic lab=RFOLD}
-C {devices/lab_pin.sym} 1820 520 0 1 {name=l60 sig_type=std_logic lab=VDD}
-T {replica cascode, holds RFOLD at the fold level} 1840 560 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 520 0 1 {name=l60 sig_type=std_logic lab=RFOLD}
+T {replica cascode, holds RFOLD at the fold level, n-well on RFOLD as in the amplifier} 1840 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2250 520 0 0 {name=MRSNK1
 W=0.5
 L=4
@@ -671,8 +671,8 @@ C {devices/lab_pin.sym} 470 2110 0 1 {name=mbypi3 sig_type=std_logic lab=VPIF}
 C {devices/lab_pin.sym} 470 2080 0 1 {name=mbypi4 sig_type=std_logic lab=VPI}
 T {bypass while RST is high for fast start-up, n-well shared with the pseudo-resistor} 490 2120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 2080 0 0 {name=MCFPI
-W=10
-L=10
+W=20
+L=20
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -687,7 +687,7 @@ C {devices/lab_pin.sym} 920 2050 0 1 {name=mcfpi1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 880 2080 0 0 {name=mcfpi2 sig_type=std_logic lab=VPIF}
 C {devices/lab_pin.sym} 920 2110 0 1 {name=mcfpi3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 2080 0 1 {name=mcfpi4 sig_type=std_logic lab=VDD}
-T {VPIF hold, about 0.9 pF to VDD} 940 2120 0 0 0.2 0.2 {}
+T {VPIF hold, about 3.4 pF to VDD, so VPIF tracks the supply within 0.5%} 940 2120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2340 0 0 {name=MPRNK
 W=0.42
 L=10
@@ -778,7 +778,7 @@ C {devices/lab_pin.sym} 430 2600 0 0 {name=mbycp2 sig_type=std_logic lab=RSTB}
 C {devices/lab_pin.sym} 470 2630 0 1 {name=mbycp3 sig_type=std_logic lab=VCPF}
 C {devices/lab_pin.sym} 470 2600 0 1 {name=mbycp4 sig_type=std_logic lab=VCP}
 T {bypass while RST is high for fast start-up, n-well shared with the pseudo-resistor} 490 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 2600 0 0 {name=MCFCP
+C {sky130_fd_pr/nfet_01v8.sym} 900 2600 0 0 {name=MCFCP
 W=5
 L=5
 nf=1
@@ -788,14 +788,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 920 2570 0 1 {name=mcfcp1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 2570 0 1 {name=mcfcp1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 880 2600 0 0 {name=mcfcp2 sig_type=std_logic lab=VCPF}
-C {devices/lab_pin.sym} 920 2630 0 1 {name=mcfcp3 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 2600 0 1 {name=mcfcp4 sig_type=std_logic lab=VDD}
-T {VCPF hold, about 0.2 pF to VDD} 940 2640 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 2630 0 1 {name=mcfcp3 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 2600 0 1 {name=mcfcp4 sig_type=std_logic lab=VSS}
+T {VCPF hold to VSS, so the fold cascode gate stays still against the supply} 940 2640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2860 0 0 {name=MPRCN
 W=0.42
 L=10
@@ -850,3 +850,57 @@ C {devices/lab_pin.sym} 880 2860 0 0 {name=mcfcn2 sig_type=std_logic lab=VCNF}
 C {devices/lab_pin.sym} 920 2890 0 1 {name=mcfcn3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 2860 0 1 {name=mcfcn4 sig_type=std_logic lab=VSS}
 T {VCNF hold, about 0.2 pF} 940 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3120 0 0 {name=MSQ
+W=1
+L=1
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 20 3150 0 1 {name=msq1 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 3120 0 0 {name=msq2 sig_type=std_logic lab=VCNF}
+C {devices/lab_pin.sym} 20 3090 0 1 {name=msq3 sig_type=std_logic lab=VSQ}
+C {devices/lab_pin.sym} 20 3120 0 1 {name=msq4 sig_type=std_logic lab=VSQ}
+T {VSQ follower on the filtered VCN line, so the sensor bias sees no supply ripple} 40 3160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 450 3120 0 0 {name=MSQC
+W=0.5
+L=4
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 470 3150 0 1 {name=msqc1 sig_type=std_logic lab=VSQ}
+C {devices/lab_pin.sym} 430 3120 0 0 {name=msqc2 sig_type=std_logic lab=VPI}
+C {devices/lab_pin.sym} 470 3090 0 1 {name=msqc3 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 470 3120 0 1 {name=msqc4 sig_type=std_logic lab=VDD}
+T {VSQ follower current, one VPI unit} 490 3160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 3120 0 0 {name=MCSQ
+W=5
+L=5
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 920 3090 0 1 {name=mcsq1 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 880 3120 0 0 {name=mcsq2 sig_type=std_logic lab=VSQ}
+C {devices/lab_pin.sym} 920 3150 0 1 {name=mcsq3 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 3120 0 1 {name=mcsq4 sig_type=std_logic lab=VSS}
+T {VSQ hold, about 0.2 pF} 940 3160 0 0 0.2 0.2 {}
