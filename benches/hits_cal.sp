@@ -2,7 +2,14 @@ hits_cal bench: calibration by tulip_cal from a supply ramp, then hits with its 
 .include netlist/tulip_pixel.spice
 .include benches/fixture.spice
 .option gmin=1e-15
-.param vdd=1.8 tdone=222u period=36u
+.param vdd=1.8 period=36u
+
+* Calibration length in cycles of 25 ns, for the product's own SETTLE of 2**21
+* Reset and synchroniser, 2048 of RST, SETTLE, then four bits of 80 + 1 + 160 + 1200.
+.param settle=2097152
+.param tcal={(4 + 2 + 2048 + settle + 4 * 1441 + 2) * 25n + 20n}
+.param tfirst={tcal + 5u}
+.csparam tfirst={tfirst}
 
 * Supply ramp from 0 V through its source impedance
 Vsupply supply 0 pwl(0 0 10u {vdd})
@@ -10,19 +17,21 @@ Rsupply supply vdd 10
 Cdecouple vdd 0 100p
 
 * Controller in Icarus, clocked on the digital side
-* Icarus cannot step back. Its outputs reach the circuit 100 ns late, more than seven 10 ns steps,
-* so a time step that ngspice rejects and cuts by eight after a controller edge still ends past
-* the time that Icarus has reached.
+* Icarus cannot step back. Its outputs reach the circuit 1 us late and the step is at most 1 us,
+* so a time step that ngspice rejects and cuts by eight still ends past the time that Icarus has
+* reached. The late outputs shorten the 4 us read window by 1 us, which makes the test harder.
 acal [disc_d] [t3_d t2_d t1_d t0_d cal_inj_d rst_d done_d] controller
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/tulip_cal_cosim.vvp"] delay=100n
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/tulip_cal_cosim.vvp"] delay=1u
 
 * Test injections after calibration, on the same INJ line
-* Calibration ends near 272 us. Tests start at 277 us, one every 36 us: 1620 e twice, zero
-* charge twice, one step above 830 e and two steps below, each read for 4 us like the controller.
-Vtest test_src 0 pwl(0 0 277u 0 277.002u {vdd} 281u {vdd} 281.002u 0
-+ 313u 0 313.002u {vdd} 317u {vdd} 317.002u 0 349u 0 349.002u {vdd} 353u {vdd} 353.002u 0
-+ 385u 0 385.002u {vdd} 389u {vdd} 389.002u 0 421u 0 421.002u {vdd} 425u {vdd} 425.002u 0
-+ 457u 0 457.002u {vdd} 461u {vdd} 461.002u 0)
+* The tests start 5 us after calibration ends, one every 36 us: 1620 e twice, zero charge twice,
+* one step above 830 e and two steps below, each read for 4 us like the controller.
+Vtest test_src 0 pwl(0 0 {tfirst} 0 {tfirst + 2n} {vdd} {tfirst + 4u} {vdd} {tfirst + 4.002u} 0
++ {tfirst + 36u} 0 {tfirst + 36.002u} {vdd} {tfirst + 40u} {vdd} {tfirst + 40.002u} 0
++ {tfirst + 72u} 0 {tfirst + 72.002u} {vdd} {tfirst + 76u} {vdd} {tfirst + 76.002u} 0
++ {tfirst + 108u} 0 {tfirst + 108.002u} {vdd} {tfirst + 112u} {vdd} {tfirst + 112.002u} 0
++ {tfirst + 144u} 0 {tfirst + 144.002u} {vdd} {tfirst + 148u} {vdd} {tfirst + 148.002u} 0
++ {tfirst + 180u} 0 {tfirst + 180.002u} {vdd} {tfirst + 184u} {vdd} {tfirst + 184.002u} 0)
 atest [test_src] [test_d] tobits
 .model tobits adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
 ajoin [cal_inj_d test_d] inj_d joined
@@ -44,20 +53,6 @@ Cdone done_load 0 5f
 adisc [disc] [disc_d] discriminate
 .model discriminate adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
 
-* Settled sensor node after reset
-* The controller waits 2**20 cycles in the product for SENSE to leave its reset level at high
-* leakage. Here that wait is 3072 cycles, so at the hot corner a bench switch holds SENSE at the
-* level of a copy of the sensor bias diode carrying the same leakage, which stands in for the long
-* wait. The switch closes while RST still ties AMP to G and overrides the reset's pull to VDD, and it
-* opens 2 us after RST falls, so the step on SENSE never reaches the amplifier as signal.
-XMcopy sense_dc sense_dc vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Dcopy 0 sense_dc sensorleak
-Ecopy sense_level 0 sense_dc 0 1
-Vhold hold_src 0 pwl(0 0 40u 0 40.01u 1 53.46u 1 53.47u 0)
-Bhold hold 0 V = temper > 50 ? v(hold_src) : 0
-Shold sense sense_level hold 0 holdswitch
-.model holdswitch sw vt=0.5 vh=0.1 ron=10 roff=1e15
-
 * Copy of C_inj for its value at this corner
 * A 1 V step on a copy of C_inj (same W and L as in the charge amplifier) leaves its charge on a
 * 1 fF integrator, so the node copy_q reads C_inj in fF. The co-simulated controller can run only
@@ -70,8 +65,9 @@ Ccopy copy_q 0 1f
 Rcopy copy_q 0 1e18
 
 * Test-pulse low level in real electrons, as kilo-electrons on sched: 830 e during calibration
-Vsched sched 0 pwl(0 0.83 275u 0.83 275.001u 1.62 347u 1.62 347.001u 0 419u 0 419.001u 0.92
-+ 455u 0.92 455.001u 0.65)
+Vsched sched 0 pwl(0 0.83 {tfirst - 2u} 0.83 {tfirst - 1.999u} 1.62 {tfirst + 70u} 1.62
++ {tfirst + 70.001u} 0 {tfirst + 142u} 0 {tfirst + 142.001u} 0.92 {tfirst + 178u} 0.92
++ {tfirst + 178.001u} 0.65)
 Binjl vinjl_src 0 V = 1.2 - v(sched) * 1000 * 1.602e-19 / (max(v(copy_q), 0.1) * 1e-15)
 
 .control
@@ -79,7 +75,9 @@ set noaskquit
 
 * Start from every node at 0 V, as the supply ramp does
 save v(xchan.sh) v(xchan.vbl) v(vdd) v(disc) v(t3_s) v(t2_s) v(t1_s) v(t0_s) v(done_s) v(copy_q) v(vinjl)
-tran 10n 470u 0 10n uic
+let tend = tfirst + 200u
+let tread = tfirst - 1u
+tran 10n $&tend 0 1u uic
 set tranplot = $curplot
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 let cinj_ff = v(copy_q)[length(v(copy_q)) - 1]
@@ -92,10 +90,10 @@ let b3 = -1
 let b2 = -1
 let b1 = -1
 let b0 = -1
-meas tran b3 find v(t3_s) at=274u
-meas tran b2 find v(t2_s) at=274u
-meas tran b1 find v(t1_s) at=274u
-meas tran b0 find v(t0_s) at=274u
+meas tran b3 find v(t3_s) at=$&tread
+meas tran b2 find v(t2_s) at=$&tread
+meas tran b1 find v(t1_s) at=$&tread
+meas tran b0 find v(t0_s) at=$&tread
 let code = 8 * (b3 gt half) + 4 * (b2 gt half) + 2 * (b1 gt half) + (b0 gt half)
 let done_us = 1e6 * done_at
 echo "calibration done at $&done_us us"
@@ -103,7 +101,7 @@ echo "calibration done at $&done_us us"
 let w = v(xchan.sh) - v(xchan.vbl)
 
 * Judge each test injection by DISC during its read window
-let starts = vector(6) * 36u + 277u
+let starts = vector(6) * 36u + tfirst
 let outcome = vector(6)
 let k = 0
 while k lt 6
@@ -130,8 +128,9 @@ let hit_pct = 50 * (outcome[0] + outcome[1])
 let false_pct = 50 * (outcome[2] + outcome[3])
 let above_pct = 100 * outcome[4]
 let below_pct = 100 * outcome[5]
-if done_at lt 0
-  echo "miss: the controller never finished"
+let late = done_at gt tfirst - 2u
+if done_at lt 0 | late
+  echo "miss: the controller did not finish before the tests"
   let code = -1
   let hit_pct = 0
   let false_pct = 100

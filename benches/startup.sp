@@ -46,6 +46,10 @@ echo "operating point: VGF $&vgf_op V, G $&g_op V, AMP $&amp_op V, OUT $&out_op 
 echo "vbl_v = $&vbl_v"
 
 * Ramp the supply from zero, release reset, and find the last exit from a 2 mV band
+* The band is 2 mV at every node. At VGF, 2 mV moves I_sat by about 6%, and at AMP and OUT it
+* means a drift current through M_f of about 7% of I_sat. Either changes M_f's conductance by
+* about 6%, which moves the 830 e peak at SH by about 0.5% (4 e), scaled from the 4.7% that a
+* drift of 57% of I_sat gave at 60 C. G follows AMP through the feedback.
 save v(xchan.xcsa.vgf) v(xchan.xcsa.g) v(xchan.xcsa.amp) v(xchan.out)
 tran 20n 320u 0 100n uic
 set tranplot = $curplot

@@ -2,7 +2,7 @@
 
 module tulip_cal #(
     parameter int HOLD = 2048,
-    parameter int SETTLE = 2 ** 20,
+    parameter int SETTLE = 2 ** 21,
     parameter int SETUP_WAIT = 80,
     parameter int READ_WAIT = 160,
     parameter int RETURN_WAIT = 1200

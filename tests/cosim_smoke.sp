@@ -10,7 +10,7 @@ csupply vdd 0 10p
 * Controller in Icarus with its own clock and power-on reset
 acal [disc_d] [t3_d t2_d t1_d t0_d inj_d rst_d done_d] controller
 .model controller d_cosim simulation="ivlng" sim_args=["build/cosim/tulip_cal_cosim.vvp"]
-+ delay=10p
++ delay=1u
 
 * Logic levels with real edges
 adrive [t3_d t2_d t1_d t0_d inj_d rst_d done_d] [t3_s t2_s t1_s t0_s inj_s rst_s done_s] drive
@@ -62,7 +62,7 @@ adisc [%vd(shaped threshold)] [disc_d] discriminate
 .control
 set noaskquit
 save v(t3b) v(t2b) v(t1b) v(t0b) v(doneb) v(injb) v(shaped) v(threshold)
-tran 50n 290u
+tran 50n 52.8m 0 1u
 rusage time
 
 * Report each trial code and its outcome

@@ -28,7 +28,7 @@ module tulip_cal_cosim (
         rst_n = 1'b1;
     end
 
-    tulip_cal #(.SETTLE(3072)) controller (
+    tulip_cal controller (
         .clk(clk),
         .rst_n(rst_n),
         .reps(3'd0),

@@ -176,3 +176,51 @@ nominal supply and restores it.
 **A bench's own miss read as a simulator error.** Lines that began with "error:" made signoff void
 the whole run, so a peak at the window's edge could not fail its row as a figure. The benches now
 print such a miss as "miss:" and give the row a failing value (999 us, 9999 us or -1 degrees).
+
+## Sensor reset and supply rejection
+
+**Supply reaching SH through the fold cascode.** The first supply bench gave 157 e/mV at tt. The
+hold capacitor of VCPF sat on VDD, so the cascode gate, and with it the fold node, followed the
+supply, and the input device's drain conductance turned that into signal. The hold is now an NMOS
+capacitor to VSS, the fold cascode and its replica have n-wells on their own sources, and the VPIF
+hold grew to 20 x 20 um so that the fold source's gate tracks VDD within 0.5%. The bias cell's
+VCP diode is 4 um long, which lowers FOLD and gives the fold source more drain headroom.
+
+**Sensor bias diode on VDD.** With the fold path mended, the sensor bias diode still coupled about
+1.4 fF of VDD into SENSE. Its source and n-well now sit on VSQ, a level made by a low-threshold
+PMOS follower from the filtered VCN line, and the reset switch pulls SENSE to VSQ instead of VDD.
+The supply bench gives 2.2, 7.4 and 4.8 e/mV at tt, ss and ff.
+
+**Removing the reset dummy made the slow corner worse.** The half-size dummy on G is driven by
+RSTB, which sits at VDD after reset, so it couples about 0.7 fF of supply into G. Removing it lowered
+the figure at tt and ff but raised ss from 6 to 10 e/mV, because its coupling partly cancels the
+fold source's own at ss. The dummy stays.
+
+**A longer fold source raised the noise.** A fold source of L = 8 um (W = 28 um) halved its drain
+conductance but raised ENC by 8 e at tt, and without a matching replica it also moved G by 26 mV
+and doubled I_sat. The fold source stays at L = 4 um.
+
+**Sensor reset not mended.** The reset still leaves SENSE above its operating level, and the
+sensor's leakage must bring it down after RST falls. At ff_070C_1v98 (50 pA) this drifts 41 pA into
+M_f for milliseconds, so row startup stays open there. Three designs were simulated for a reset that
+leaves SENSE at its operating level, each with a servo amplifier that holds SENSE at the filtered VCN
+level while RST is high:
+
+1. A low-threshold NMOS source follower from VDD feeds SENSE, and a PMOS-input amplifier sets its
+   gate through a level shifter, with a pull-down on SENSE enabled by RST for overshoot. Start-up
+   settled in 67 to 93 us at all three corners, but the amplifier's output noise reaches SENSE
+   through the follower and the input device's overlap capacitance: ENC 76, 70 and 130 e at tt, ss
+   and ff.
+2. The same with the follower's gate held on a 0.3 pF capacitor after reset (a bypass switch while
+   RST is high, a pseudo-resistor after). The noise fell to 68, 72 and 84 e, still over 80 e at ff
+   because the NMOS follower itself gives about twice the shot noise of the PMOS diode in the
+   kit's model. Start-up failed at ff: the servo's reference and output shift at the handover, and
+   with the follower gate held the leakage alone must bring SENSE back.
+3. The PMOS bias diode kept, with its source driven by the servo through a PMOS follower. ENC was
+   67, 63 and 77 e, but the diode charges SENSE with only pA to nA, the approach is from below, and
+   the excess current at RST release was about 0.1 nA, so start-up failed at every corner.
+
+The common obstacle is that the device that carries the leakage can only source current, and any
+overshoot above the operating level must be removed by the leakage itself. A reset that settles
+within 50 us at 50 pA needs a bidirectional path whose current is exactly zero after reset, and none
+of the three designs achieved that while keeping the shot noise at 2qI.
