@@ -154,14 +154,95 @@ ff, tt and ss.
 
 **Return too slow at the slow corner.** The injection switch returned INJN at 0.6 nA into 250 fF,
 and at ss the second of two 1620 e injections 36 us apart gave 6.1 mV at SH against 9.7 mV for the
-first. The limiters are now L = 5 um, about 2.5 nA, and the return takes 4.6 us at ss. The current
-into SENSE during the return is still under 0.1 pA, far below I_sat.
+first. The limiters are now L = 5 um, about 2.5 nA, and the return takes 4.6 us at ss.
+
+## Injection switch
+
+The switch now injects through one low-Vt PMOS and returns INJN on a linear ramp from a copy of the
+charge amplifier's I_sat source. A comparator clamps INJN to VINJH when the ramp arrives, and a knee
+detector on VINJH - VINJL adds a fast source above about 1200 e. The figures below are from
+`hits_tt` at tt_027C_1v80, ss_000C_1v62 and ff_070C_1v98.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| pedestal_e, zero-charge pedestal | 2.6 e | 2.4 e | 0.8 e | 20 e |
+| return_pa, 830 e return into SENSE | 5.10 pA | 6.32 pA | 5.60 pA | I_sat / 4: 5.8, 6.9, 6.6 pA |
+| return_us, 830 e back within 0.1 mV | 27.1 us | 21.7 us | 24.9 us | 30 us |
+| train_spread_mv, four 1620 e injections | 0.027 mV | 0.043 mV | 0.042 mV | 0.1 mV |
+
+**Pedestal from the release, not the injecting edge.** A zero-charge injection moved INJN by 4 to
+8 mV when INJ fell, because the W = 4 um low-Vt PMOS released its channel charge onto INJN while
+only the limiters held it, and they returned it over several microseconds. SH moved by 107 to
+126 e after the fall and by under 5 e after the rise, where VINJL holds INJN through the switch. The
+switch is now one W = 1 um device, the clamp holds INJN at rest, and the series switch in the
+clamp path is sized so that its turn-on charge cancels the release.
+
+**No limiter bias at the slow corner.** The NMOS limiter's reference diode sat on VINJH and needed
+its gate at about 1.75 V, above the 1.62 V supply, so at ss_000C_1v62 its bias carried 0.2 nA
+instead of 125 nA and the PMOS limiter returned INJN alone. The new return takes its bias from VBN
+and the pedestal and the 830 e return hold for VINJH from 0.8 to 1.5 V at the slow and fast
+corners.
+
+**An exponential return does not finish.** A weak-inversion limiter's current falls once its V_DS
+drops below a few U_T, so the last millivolts return with a time constant of U_T C_inj / I_SENSE,
+about 26 us at a quarter of I_sat. The return is now a ramp that a comparator ends by clamping
+INJN to VINJH.
+
+**A slow return fails the train.** At a quarter of I_sat, 1620 e need about 50 us to return. A
+first ramp whose current grew with VINJH - VINJL through a weak-inversion PMOS pair rose only 1.58
+times from 830 to 1620 e, so 1620 e took 32 us at tt, and four of them spread by 0.15, 0.30 and
+0.68 mV at tt, ss and ff, since the end of a slow return leaves the shaper's tail under the next
+peak. That current also followed the cap corners, because the same charge is a larger step in volts
+on a small C_inj. A knee detector (two units on VINJH against five on VINJL, 32 to 40 mV over the
+corners) now switches in a 9 nA source above about 1200 e, and 1620 e return in 2 to 4 us.
+
+**One large MIM did not track C_inj.** The kit's MIM capacitance goes with (W + dw)^2, and dw moves
+with the cap corner, so a 14 um capacitor moved by +13% and -12% where C_inj moved by +25% and
+-21%. The return current against I_sat then spread from 0.18 to 0.24. The load is now 73 units of
+C_inj's geometry, and the ratio stays between 0.21 and 0.23.
+
+**The clamp loaded the C_inj calibration.** With the clamp on INJN at all times, the AC
+calibration, which runs with INJ high and VINJL equal to VINJH, saw the clamp as a divider and read
+C_inj 3.5% low. A series switch opens the clamp path while INJ is high.
+
+**A negative release turned the clamp off.** With a half-size dummy on INJN, the zero-charge release
+went 2 to 4 mV below VINJH, the comparator turned the clamp off, and INJN came back on the ramp
+current alone, a pedestal of 71 e. A W = 2 um series switch left INJN stuck 1 to 1.7 mV low at tt
+and ff in the same way. The series switch is now W = 0.6 um and low-Vt, which keeps the release
+small.
+
+**A regular-Vt clamp was barely on.** The threshold of pfet_01v8 with its well on VDD is close to
+1 V, so with 1.0 to 1.2 V of gate drive the clamp and its series switch were barely on. INJN rested
+0.13 mV above VINJH and a kick took 0.3 us to settle. Both devices are now low-Vt.
+
+**Comparator loads out of headroom.** Regular PMOS mirror loads sat about 0.9 V below VDD at
+ss_000C_1v62, below the pair's tail at VINJH = 1.4 V, so the pair ran in triode and the clamp stayed
+on through the injection. The loads and the second-stage PMOS are low-Vt.
+
+**A second stage out of scale with its loads.** A W = 1, L = 1 second-stage PMOS against
+W = 2, L = 2 loads carried more than its share at balance, so INJN rested 0.5 mV above VINJH and the
+pedestal read 17 to 35 e. The second stage now has the loads' length at half their W/L.
+
+**The fast switch leaked.** A minimum-length PMOS switch with its gate at VDD leaked 0.57 nA at
+ff_070C_1v98, which doubled the 830 e return current. It is now 1 um long.
+
+**Switch charge lost to long time steps.** With the default 10 fC charge tolerance, a transient
+with 100 ns steps put the release at -1.9 mV where a 5 ns run puts it at 0. `hits_tt` and the block
+bench run with chgtol = 1e-17 and reltol = 3e-4, which agree with the 5 ns run within 0.02 mV.
+
+**The slow return leaves the shaper's tail (open).** The shaper answers a current into SENSE with a
+tail that decays in about 10 us, so the end of an 830 e return 21 to 27 us after INJ falls leaves
+SH 0.34 to 0.52 mV (45 to 54 e) above its baseline at an injection 32 us later. Four 830 e
+injections in the controller's pattern spread by 0.33 to 0.46 mV. With the fast source on for every
+charge they spread by 0.013 mV or less, but the return current into SENSE is then three to six
+times I_sat. The calibration's second and later injections see this offset.
 
 ## Layout notes
 
-The shaper's pseudo-resistor strings and their replica have their bodies on VBL, the injection
-switch's PMOS limiter has its n-well on VINJH, and each bias filter in the charge amplifier has its
-n-well on its own line. Each needs an isolated well when the cells are drawn.
+The shaper's pseudo-resistor strings and their replica have their bodies on VBL, and each bias
+filter in the charge amplifier has its n-well on its own line. Each needs an isolated well when the
+cells are drawn. The injection switch's load is 73 MIM units of C_inj's 1.45 um geometry, and the
+layout must keep them as units so that their ratio to C_inj holds over the cap corners.
 
 ## Bench slips
 
