@@ -167,8 +167,76 @@ A second reading of the plan added the case below.
        milliseconds to bring it down. Meanwhile C_c passes about 29 pA into M_f, more than
        I_sat, so OUT ramps and the search runs on a drifting channel.
      - breaks calibration at 70 C
-     - ``tulip_cal`` waits SETTLE cycles after RST falls, 2**20 cycles (26 ms) by default. In
-       simulation the wait is shortened and ``hits_cal`` holds SENSE at the level of a copy of the
-       bias diode through reset.
-     - ``hits_cal`` at ff_070C_1v98. Without the hold, AMP drifted from 0.90 V to 1.03 V over the
-       run. The ``startup`` row at ff_070C_1v98 still sees the slow SENSE and stays open.
+     - ``tulip_cal`` waits SETTLE cycles after RST falls, now 2**21 cycles (52 ms) by default, and
+       ``hits_cal`` co-simulates that wait with no help from the bench (see R23).
+     - ``hits_cal`` at every corner and at 60 C. The ``startup`` row at ff_070C_1v98 still sees the
+       slow SENSE and stays open.
+
+The first landed channel was reviewed as built, by rerunning its benches one corner at a time and
+with further AC and transient runs of the same decks. The cases below came from that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R23
+     - ``hits_cal`` passed at ff_070C_1v98 only because a bench switch, closed when hot, tied SENSE
+       to an ideal buffer, and the co-simulated controller waited 3072 cycles against the
+       product's 2**20. Without it the controller calibrated a railed amplifier.
+     - a locked row passed falsely
+     - The bench switch and its copy diode are gone, and ``hits_cal`` and its co-simulation
+       wrapper run the product's own SETTLE, now 2**21 cycles. A reset that leaves SENSE at its
+       operating level was not achieved (three designs are recorded in the design notes).
+     - ``hits_cal`` at every corner from a 0 V supply ramp. Row ``startup`` stays open at
+       ff_070C_1v98.
+   * - R24
+     - At 60 C SENSE was still slewing when the 2**20-cycle wait ended, so the threshold found was
+       about 39 e high.
+     - breaks calibration accuracy
+     - SETTLE is 2**21 cycles (52 ms), which covers the slew at 15.7 pA and three time constants
+       after it.
+     - Rows ``hits_cal_60c_1620``, ``hits_cal_60c_zero``, ``hits_cal_60c_above`` and
+       ``hits_cal_60c_below`` (tt, 1.8 V, 60 C).
+   * - R25
+     - VDD reached SH - VBL with 1.57 V/V at 100 kHz, about 157 e per mV of supply.
+     - breaks the product in silicon
+     - VCPF's hold capacitor moved from VDD to VSS, the fold cascode and its replica got n-wells on
+       their sources, the VPIF hold grew to 20 x 20 um, and the sensor bias diode takes its source
+       and well from VSQ, a follower of the filtered VCN line.
+     - Rows ``supply_e_per_mv`` (at most 10 e/mV from 10 kHz to 10 MHz) and ``supply_steps``
+       (20 mV steps with 100 ns edges fire nothing), bench ``supply`` at every corner.
+   * - R26
+     - A zero-charge injection left 0.55 to 0.69 mV at SH, about 60 e.
+     - breaks threshold accuracy
+     - The pedestal came from the switch's release when INJ fell. The injection switch now
+       returns INJN through a current source that tracks I_sat and a clamp that opens while INJ
+       is high.
+     - Row ``pedestal_e`` (at most 20 e at every corner) from ``hits_tt``.
+   * - R27
+     - The return limiter carried about 1 nA at ss, 21 pA flowed into SENSE, and ``train`` read
+       0.111 mV at ss while it was judged at tt only.
+     - breaks a project row
+     - The return current tracks I_sat (an 830 e return under a quarter of I_sat), and a knee
+       speeds up returns above about 1200 e. The slow 830 e return leaves a shaper tail at the
+       next injection, which stays open as ``return_baseline``.
+     - Rows ``train`` at every corner, ``return_us`` and ``return_pa_tt``, ``_ss`` and ``_ff``.
+   * - R28
+     - Codes 0 and 1 left DISC high with no charge, and the trim step was at least 108 e.
+     - degrades dispersion after trim
+     - The threshold current and the unit current of the DAC are centred so that codes 0 and 15
+       bracket 830 e at every corner.
+     - Bench ``mismatch`` on 30 fixed-seed samples a corner: rows on the code-0 and code-15
+       thresholds and the step.
+   * - R29
+     - The SH gain was 9.4 uV/e at tt and 6.9 at ss, and no mismatch run had measured the pre-trim
+       spread that the DAC range must cover.
+     - risks the dispersion rows
+     - The spread is measured on transistors and the range set against it.
+     - Bench ``mismatch``: the stretch row on the spread at code 8, and ``hits_cal`` on ten
+       mismatch samples at each corner.
+

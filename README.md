@@ -114,12 +114,16 @@ injections of 160 cycles each with a 1200-cycle return. A bit stays set when 2 x
 | Parameter | Default | Notes |
 |---|---|---|
 | HOLD | 2048 | cycles of RST after reset release |
-| SETTLE | 2**20 | cycles for the sensor node to leave its reset level, 26 ms at 40 MHz |
+| SETTLE | 2**21 | cycles for the sensor node to reach its operating level after reset, 52 ms at 40 MHz |
 | SETUP_WAIT, READ_WAIT, RETURN_WAIT | 80, 160, 1200 | cycles of each injection step |
 
-The default SETTLE covers the sensor node at 70 C, where 50 pA of leakage takes milliseconds to
-move SENSE from VDD to its operating level. The co-simulation wrapper sets SETTLE to 3072, and the
-`hits_cal` bench holds SENSE at its operating level through reset instead.
+RST pulls SENSE up to VSQ, and after RST falls the sensor's own leakage must bring it down to the
+level at which the bias diode carries that leakage. While it does, C_c passes most of the leakage
+into M_f and AMP sits about 30 mV off its operating point. The slowest case lies near 60 C, where
+15.7 pA takes SENSE down by 0.45 V: a start-up run at tt, 1.8 V and 60 C, 60 ms long, found AMP
+within 2 mV of its operating point 42.7 ms after the supply ramp. Below about 40 C the leakage is
+too small to move AMP by 2 mV, and at 70 C the larger leakage settles SENSE sooner. The default
+SETTLE of 52 ms keeps 10 ms of margin over the 60 C case. The co-simulation wrapper and `hits_cal` run this default.
 
 ## Verification
 
