@@ -2,6 +2,7 @@
 
 CELLS    := csa bias shaper tdac disc injsw
 CONFIG   := signoff/tulip_pixel.toml
+CROSS    := crossings/crossings.toml
 BENCH    ?= hits_tt
 CORNER   ?= tt_027C_1v80
 BUILD    := build
@@ -10,7 +11,7 @@ XHOME    := $(abspath $(BUILD)/xschem-home)
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 COSIM    := $(BUILD)/cosim/tulip_cal_cosim.vvp
 
-.PHONY: all netlist cosim hits sim test check tools clean
+.PHONY: all netlist cosim hits sim test check crossings tools clean
 .DELETE_ON_ERROR:
 
 all: netlist cosim
@@ -57,6 +58,11 @@ test: netlist cosim
 check: test
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# Run each block's shortest bench at the crossings, outside CI, two simulations at a time
+crossings: netlist
+	@status=0; signoff run $(CROSS) -j 2 || status=$$?; \
+	echo; cat $(BUILD)/signoff/crossings/spec/table.md; exit $$status
 
 clean:
 	rm -rf $(BUILD)
