@@ -305,3 +305,163 @@ The common obstacle is that the device that carries the leakage can only source 
 overshoot above the operating level must be removed by the leakage itself. A reset that settles
 within 50 us at 50 pA needs a bidirectional path whose current is exactly zero after reset, and none
 of the three designs achieved that while keeping the shot noise at 2qI.
+
+## Crossings
+
+The locked corners put the slow process with cold, low supply and high passives, and the fast
+process with hot, high supply and low passives. The crossings run each block's shortest bench once
+at the corners between them, outside CI, from `crossings/crossings.toml` (kind models, kept out of
+signoff/ so that CI does not run it). You start them with `make crossings`, which runs two
+simulations at a time and prints the row table at the end.
+
+| Crossing | Process | Supply | Temperature | Res and cap |
+|---|---|---|---|---|
+| ss_000C_1v98 | ss | 1.98 V | 0 C | low |
+| ff_070C_1v62 | ff | 1.62 V | 70 C | high |
+| tt_000C_1v62 | tt | 1.62 V | 0 C | typical |
+| tt_070C_1v62 | tt | 1.62 V | 70 C | typical |
+
+Each block is judged by the figure that shows it working: phase margin and start-up for csa and
+bias, peak time for the shaper, DC gain and trim step for disc and tdac, and release step and return
+for injsw. A limit is the one that the channel's locked or project rows set for the same figure. The
+release limit of 0.5 mV is the 20 e pedestal limit on the largest C_inj of the crossings (6.41 fF),
+and each return-current limit is a quarter of M_f's I_sat from the replica bench at the same
+crossing. The block benches of shaper, disc and injsw take their bias from ideal 250 nA stand-ins and
+step INJN by the nominal C_inj, so they do not see the bias cell or the cap corner move. The channel
+benches startup, pulse, replica and hits_tt run beside them for that reason.
+
+### Results
+
+Every figure comes from the schematic netlists with the cells of commit 7f9c5c8. The block benches,
+startup, pulse and replica ran in one `make crossings` on 2026-12-21 (1796 s of wall time, 3507 s of
+CPU). The hits_tt bench and the row tpeak_100 were added after it and ran with `signoff sim
+crossings/crossings.toml pulse hits_tt -j 2` on 2026-12-22 (309 s of CPU), which gave the same pulse
+figures. A figure in bold misses its limit. The block injsw bench exits 1 when a return misses its
+window, so at ff_070C_1v62 and tt_070C_1v62 signoff counted all of its rows as not measured. The
+figures in the table are the ones that it printed before it stopped.
+
+| Figure | Limit | ss_000C_1v98 | ff_070C_1v62 | tt_000C_1v62 | tt_070C_1v62 |
+|---|---|---|---|---|---|
+| block_csa_loop.pm_deg | at least 55 | 70.2 | 71.0 | 71.0 | 72.2 |
+| block_csa_loop.ugf_mhz |  | 15.5 | 14.7 | 14.5 | 14.4 |
+| block_csa_startup.settle_us | at most 100 | 65.0 | 73.7 | 70.2 | 79.7 |
+| startup.vbl_v | at most 0.85 | 0.839 | 0.723 | 0.773 | 0.778 |
+| startup.settle_us | at most 100 | 57.5 | **9999** | 70.1 | **9999** |
+| replica.rf_1x_gohm |  | 0.79 | 1.63 | 1.11 | 1.79 |
+| replica.rf_ratio | 0.8 to 1.2 | 1.00 | 1.02 | 1.00 | 1.01 |
+| replica.rf_ratio_fixed |  | 3.15 | 3.22 | 3.18 | 3.19 |
+| replica.isat_pa_1v62 |  | 34.4 | 19.3 | 24.5 | 18.0 |
+| replica.isat_pa_1v98 |  | 35.9 | 19.9 | 25.6 | 18.6 |
+| replica.gain_uv_per_e |  | 71.3 | 40.6 | 52.8 | 52.4 |
+| replica.cf_eff_ff |  | 2.25 | 3.94 | 3.04 | 3.06 |
+| block_shaper.peak_mv_100 |  | 1.02 | 1.05 | 1.05 | 1.03 |
+| block_shaper.tpeak_us_100 | 0.8 to 2.0 | 0.991 | 1.16 | 1.02 | 1.14 |
+| block_shaper.peak_mv_400 |  | 4.09 | 4.18 | 4.18 | 4.10 |
+| block_shaper.tpeak_us_400 |  | 1.00 | 1.18 | 1.04 | 1.15 |
+| block_shaper.peak_mv_830 |  | 8.54 | 8.69 | 8.69 | 8.52 |
+| block_shaper.tpeak_us_830 |  | 1.02 | 1.18 | 0.966 | 1.16 |
+| block_shaper.uv_per_e |  | 10.3 | 10.5 | 10.5 | 10.3 |
+| block_shaper.peak_mv_1200 |  | 12.1 | 12.4 | 12.4 | 12.1 |
+| block_shaper.tpeak_us_1200 |  | 1.07 | 1.24 | 1.10 | 1.21 |
+| block_shaper.peak_mv_1620 |  | 16.3 | 16.6 | 16.7 | 16.3 |
+| block_shaper.tpeak_us_1620 | 0.8 to 2.0 | 1.08 | 1.26 | 1.11 | 1.23 |
+| block_shaper.rep_vds_mv |  | 529 | 215 | 158 | 180 |
+| pulse.cinj_ff |  | 2.96 | 6.41 | 5.12 | 5.12 |
+| pulse.peak_mv_100 |  | 1.62 | 0.75 | 1.01 | 1.04 |
+| pulse.peak_mv_400 |  | 5.79 | 2.92 | 3.50 | 3.71 |
+| pulse.peak_mv_830 |  | 12.6 | 6.09 | 7.39 | 7.69 |
+| pulse.peak_mv_1200 |  | 18.8 | 8.94 | 10.9 | 11.2 |
+| pulse.peak_mv_1620 |  | 26.0 | 12.2 | 15.0 | 15.4 |
+| pulse.tpeak_us_100 | 0.8 to 2.0 | **0.684** | 1.33 | 0.831 | 0.957 |
+| pulse.tpeak_us_400 |  | 0.89 | 1.47 | 1.12 | 1.28 |
+| pulse.tpeak_us_830 |  | 1.09 | 1.56 | 1.24 | 1.40 |
+| pulse.tpeak_us_1200 |  | 1.20 | 1.60 | 1.39 | 1.51 |
+| pulse.uv_per_e |  | 15.2 | 7.34 | 8.91 | 9.26 |
+| pulse.tpeak_spread_pct |  | 47.7 | 22.7 | 44.1 | 40.0 |
+| pulse.tpeak_us | 0.8 to 2.0 | 1.31 | 1.72 | 1.49 | 1.59 |
+| block_disc.thr_mv_0 |  | -0.744 | -0.559 | -0.695 | -1.11 |
+| block_disc.thr_mv_8 |  | 6.75 | 8.80 | 6.73 | 8.24 |
+| block_disc.idd_disc_ua |  | 2.05 | 2.09 | 2.06 | 2.09 |
+| block_disc.idd_tdac_ua |  | 0.123 | 0.126 | 0.123 | 0.125 |
+| block_disc.thr_mv_15 |  | 13.4 | 17.1 | 13.3 | 16.6 |
+| block_disc.step_mv | at least 0 | 0.942 | 1.18 | 0.934 | 1.18 |
+| block_disc.thr_dc_mv_0 |  | -0.811 | -0.572 | -0.749 | -1.15 |
+| block_disc.thr_dc_mv_8 |  | 6.67 | 8.79 | 6.67 | 8.21 |
+| block_disc.gain_db | at least 60 | 91.5 | 71.8 | 88.7 | 82.9 |
+| block_disc.thr_dc_mv_15 |  | 13.3 | 17.1 | 13.3 | 16.5 |
+| block_injsw.zero_kick_mv | -0.5 to 0.5 | 0.099 | 0.094 | 0.089 | 0.107 |
+| block_injsw.kick_mv | -0.5 to 0.5 | 0.156 | -0.19 | -0.043 | -0.115 |
+| block_injsw.ret_pa | I_sat / 4 | **9.27** | 3.86 | **6.25** | 3.91 |
+| block_injsw.ret_us | at most 30 | 15.3 | **999** | 22.0 | **999** |
+| block_injsw.fast_us | at most 30 | 2.97 | 3.24 | 2.92 | 3.16 |
+| block_injsw.idd_na |  | 121 | 183 | 150 | 149 |
+| hits_tt.cinj_ff |  | 4.03 | 6.41 | 5.12 | 5.12 |
+| hits_tt.hit_pct | at least 100 | 100 | 100 | 100 | 100 |
+| hits_tt.false_pct | at most 0 | 0 | 0 | 0 | 0 |
+| hits_tt.train_spread_mv | at most 0.1 | 0.0582 | 0.0413 | 0.0577 | 0.0186 |
+| hits_tt.pedestal_e | at most 20 | 1.97 | 1.32 | 2.39 | 2.53 |
+| hits_tt.return_pa | I_sat / 4 | **115** | 4.54 | 5.86 | 4.10 |
+| hits_tt.return_us | at most 30 | 2.01 | **30.6** | 23.6 | **999** |
+
+The discriminator bench takes 530 to 720 s a crossing, almost all of it in its three static sweeps.
+The other benches take 1 to 3 s (csa loop, csa start-up, injsw), 9 to 12 s (startup), 12 to 18 s
+(shaper), 25 to 51 s (pulse, hits_tt) and 130 to 220 s (replica), single-threaded on a shared
+machine.
+
+The amplifier loop, the start-up of the bias and the replica at low leakage, and the discriminator
+hold at every crossing, with at least 70 deg of margin, start-up within 80 us at 0.2 pA of leakage
+and at least 72 dB of gain. The trim DAC steps the threshold
+up at every code, and the 830 e peak of the shaper bench lies between the trips at codes 0 and 15.
+Code 0 trips 0.56 to 1.15 mV below VBL, as at the locked corners, so DISC is high with no charge
+at that code.
+
+### What fails
+
+**Start-up at 70 C and 1.62 V (open).** The channel's startup bench ends with AMP and OUT railed at
+ff_070C_1v62 and tt_070C_1v62. A 6 ms run of the same deck shows SENSE left at 1.07 and 1.23 V by
+the reset, 0.46 and 0.48 V above its operating level, and falling at 37 and 41 mV/ms as the 50 pA
+of sensor leakage discharges it. Through C_c that drift pushes more than M_f's I_sat of 18 to 19 pA
+into M_f, so AMP stays railed at 1.65 V through the whole run, and at this rate SENSE reaches its
+level after about 12 ms. This is the open sensor reset of the startup row at ff_070C_1v98. A reset
+that leaves SENSE at its operating level would mend it. The block start-up bench carries a fixed
+0.2 pA and settles in 65 to 80 us.
+
+**Small pulses peak early at ss_000C_1v98 (open).** The channel's 100 e pulse peaks at 0.68 us,
+under the 0.8 us limit, while 1620 e peaks at 1.31 us. At this crossing I_sat rises to 35.9 pA, so
+M_f's resistance falls to 0.79 GOhm, and the low cap corner takes C_f to 2.25 fF. The amplifier's
+decay R_f C_f is then 1.8 us, against 3.4 to 6.4 us at the other crossings, and the CR-RC shaper has
+no pole-zero cancellation, so a fast decay pulls the small-signal peak early. Large pulses still
+decay at I_sat / C_f and peak late, which is why the peak time moves by 48%. With its stand-in decay
+set to 1.8 us and its bias to the 285 nA that the bias cell gives here, the shaper bench's 100 e
+peak moves from 0.99 to 0.75 us. A decay R_f C_f that holds over the corners, or a pole-zero
+cancellation in the shaper, would mend it. A longer shaping time alone has little room, since
+1620 e peaks at 1.73 us at ss_000C_1v62.
+
+**C_inj read low by the pulse bench at ss_000C_1v98.** The pulse bench's AC calibration gives
+2.96 fF where hits_tt and replica give 4.03 fF at the same crossing. The operating points agree
+within 0.1 mV, but the injection's AC response changes by 36% with the tolerance. With the
+`reltol=3e-4` that hits_tt sets, the pulse bench reads 4.03 fF and its 100 e pulse peaks at 0.645 us,
+so the miss above stands. Its injections at this crossing are 36% larger than their labels.
+
+**The 830 e return misses the 30 us wait at 70 C and 1.62 V (open).** The return ramp carries 3.9
+to 4.5 pA here, 0.20 to 0.24 of I_sat, and I_sat is lowest at these two crossings. An 830 e charge
+(0.133 fC) then needs about 30 us or more. The block bench with its window stretched to 80 us gives
+34.8 us at tt_070C_1v62 and 35.6 us at ff_070C_1v62, and the channel gives 30.6 us at ff_070C_1v62
+and more than its 31.9 us window at tt_070C_1v62. To return within 30 us the current must be at
+least 4.4 pA, while a quarter of I_sat is 4.5 pA at tt_070C_1v62, so no ratio to I_sat meets both
+with margin.
+A RETURN_WAIT of 1600 cycles (40 us) in tulip_cal would mend it at a cost of 400 cycles an injection.
+
+**The knee fires at 830 e at ss_000C_1v98 (open).** On the channel, the 830 e return carries
+115 pA into SENSE, 3.2 times I_sat, and ends in 2 us. With the low cap corner C_inj is 4.03 fF, so
+830 e is a 33 mV step on VINJL, and the knee detector, set at n U_T ln 2.5 and so lowest when cold,
+switches in the fast source. Since 1620 e on the 6.41 fF of the high cap corner is only 40.5 mV, a
+knee fixed in volts has almost no room between the two. The block bench steps INJN by the nominal
+C_inj and does not see it. A knee that scales with 1 / C_inj, or a fast return chosen by the
+controller, would mend it.
+
+**Return current over I_sat / 4 in the block bench.** The block injsw bench returns 9.27 pA at
+ss_000C_1v98 and 6.25 pA at tt_000C_1v62, against 8.9 and 6.1 pA. Its ramp runs from the 250 nA
+stand-in, while I_sat comes from the bias cell, which gives 285 and 223 nA there. On the channel the
+return at tt_000C_1v62 is 5.86 pA and meets its limit. At ss_000C_1v98 the bias cell's higher current
+would raise the slow return further, and the knee above already takes over there.
