@@ -410,10 +410,9 @@ machine.
 
 The amplifier loop, the start-up of the bias and the replica at low leakage, and the discriminator
 hold at every crossing, with at least 70 deg of margin, start-up within 80 us at 0.2 pA of leakage
-and at least 72 dB of gain. The trim DAC steps the threshold
-up at every code, and the 830 e peak of the shaper bench lies between the trips at codes 0 and 15.
-Code 0 trips 0.56 to 1.15 mV below VBL, as at the locked corners, so DISC is high with no charge
-at that code.
+and at least 72 dB of gain. The trim DAC steps the threshold up at every code, and the 830 e peak of
+the shaper bench lies between the trips at codes 0 and 15. Code 0 trips 0.56 to 1.15 mV below VBL,
+as at the locked corners, so DISC is high with no charge at that code.
 
 ### What fails
 
@@ -449,8 +448,8 @@ to 4.5 pA here, 0.20 to 0.24 of I_sat, and I_sat is lowest at these two crossing
 34.8 us at tt_070C_1v62 and 35.6 us at ff_070C_1v62, and the channel gives 30.6 us at ff_070C_1v62
 and more than its 31.9 us window at tt_070C_1v62. To return within 30 us the current must be at
 least 4.4 pA, while a quarter of I_sat is 4.5 pA at tt_070C_1v62, so no ratio to I_sat meets both
-with margin.
-A RETURN_WAIT of 1600 cycles (40 us) in tulip_cal would mend it at a cost of 400 cycles an injection.
+with margin. A RETURN_WAIT of 1600 cycles (40 us) in tulip_cal would mend it at a cost of 400 cycles
+an injection.
 
 **The knee fires at 830 e at ss_000C_1v98 (open).** On the channel, the 830 e return carries
 115 pA into SENSE, 3.2 times I_sat, and ends in 2 us. With the low cap corner C_inj is 4.03 fF, so
