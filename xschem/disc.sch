@@ -41,39 +41,18 @@ C {lab_pin.sym} 820 670 0 0 {name=l17 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 780 700 0 0 {name=l18 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 820 730 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 700 0 0 {name=l20 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=M1 W=20 L=1 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=M1 W=32 L=1.6 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 20 420 0 0 {name=l21 sig_type=std_logic lab=ION}
 C {lab_pin.sym} -20 450 0 0 {name=l22 sig_type=std_logic lab=SH}
 C {lab_pin.sym} 20 480 0 0 {name=l23 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 450 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {20 um2 for offset, weak inversion} 40 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 450 0 0 {name=M2 W=20 L=1 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+T {51 um2 for offset, weak inversion, gate carries most of C_i} 40 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 450 0 0 {name=M2 W=32 L=1.6 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 220 420 0 0 {name=l25 sig_type=std_logic lab=IOP}
 C {lab_pin.sym} 180 450 0 0 {name=l26 sig_type=std_logic lab=VBL}
 C {lab_pin.sym} 220 480 0 0 {name=l27 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 220 450 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {20 um2 for offset, weak inversion} 240 470 0 0 0.2 0.2 {}
-T {threshold sink: two VBN units in series on a parallel pair, 0.4 units, about 7.3 mV at code 8} 800 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MTH1 W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 820 270 0 0 {name=l29 sig_type=std_logic lab=IOP}
-C {lab_pin.sym} 780 300 0 0 {name=l30 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 820 330 0 0 {name=l31 sig_type=std_logic lab=TH1}
-C {lab_pin.sym} 820 300 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=MTH2 W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 1020 270 0 0 {name=l33 sig_type=std_logic lab=TH1}
-C {lab_pin.sym} 980 300 0 0 {name=l34 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1020 330 0 0 {name=l35 sig_type=std_logic lab=TH2}
-C {lab_pin.sym} 1020 300 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MTH3 W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 0 {name=l37 sig_type=std_logic lab=TH2}
-C {lab_pin.sym} 1180 300 0 0 {name=l38 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1220 330 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 300 0 0 {name=l40 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=MTH4 W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 1420 270 0 0 {name=l41 sig_type=std_logic lab=TH2}
-C {lab_pin.sym} 1380 300 0 0 {name=l42 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1420 330 0 0 {name=l43 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1420 300 0 0 {name=l44 sig_type=std_logic lab=VSS}
+T {matches M1} 240 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MC1 W=4 L=0.5 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l45 sig_type=std_logic lab=DIA}
 C {lab_pin.sym} -20 200 0 0 {name=l46 sig_type=std_logic lab=VCN}
@@ -86,18 +65,18 @@ C {lab_pin.sym} 180 200 0 0 {name=l50 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 220 230 0 0 {name=l51 sig_type=std_logic lab=IOP}
 C {lab_pin.sym} 220 200 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {matches MC1} 240 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -50 0 0 {name=MP1 W=4 L=8 model=pfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -50 0 0 {name=MP1 W=8 L=16 model=pfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 20 -80 0 0 {name=l53 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -50 0 0 {name=l54 sig_type=std_logic lab=DIA}
 C {lab_pin.sym} 20 -20 0 0 {name=l55 sig_type=std_logic lab=DIA}
 C {lab_pin.sym} 20 -50 0 0 {name=l56 sig_type=std_logic lab=VDD}
-T {32 um2 low-VT, strong inversion for matching} 40 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -50 0 0 {name=MP2 W=4 L=8 model=pfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+T {128 um2 low-VT for matching, W/L of 0.5 keeps MP2 saturated at the trip} 40 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -50 0 0 {name=MP2 W=8 L=16 model=pfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 220 -80 0 0 {name=l57 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 -50 0 0 {name=l58 sig_type=std_logic lab=DIA}
 C {lab_pin.sym} 220 -20 0 0 {name=l59 sig_type=std_logic lab=O1}
 C {lab_pin.sym} 220 -50 0 0 {name=l60 sig_type=std_logic lab=VDD}
-T {32 um2, pairs with MP1} 240 -30 0 0 0.2 0.2 {}
+T {pairs with MP1} 240 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -50 0 0 {name=MCL W=10 L=0.5 model=nfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 420 -80 0 0 {name=l61 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 -50 0 0 {name=l62 sig_type=std_logic lab=VCN}
@@ -187,3 +166,9 @@ C {lab_pin.sym} 3220 170 0 0 {name=l115 sig_type=std_logic lab=DISC}
 C {lab_pin.sym} 3180 200 0 0 {name=l116 sig_type=std_logic lab=O2}
 C {lab_pin.sym} 3220 230 0 0 {name=l117 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3220 200 0 0 {name=l118 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MCV W=10 L=10 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1620 270 0 0 {name=l451 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 300 0 0 {name=l452 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 1620 330 0 0 {name=l453 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 300 0 0 {name=l454 sig_type=std_logic lab=VSS}
+T {0.9 pF on VCN, so the O1 edge through MC2 and MCL leaves the cascodes and SH alone} 1640 380 0 0 0.2 0.2 {}

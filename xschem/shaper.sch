@@ -82,10 +82,10 @@ C {lab_pin.sym} 580 100 0 0 {name=l59 sig_type=std_logic lab=VGR}
 C {lab_pin.sym} 620 130 0 0 {name=l60 sig_type=std_logic lab=SH}
 C {lab_pin.sym} 620 100 0 0 {name=l61 sig_type=std_logic lab=VBL}
 T {M_i: four replica units in series, peak of 1620 e under 2 us at ss} 0 0 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 100 0 0 {name=CI model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 100 0 0 {name=CI model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 70 0 0 {name=l66 sig_type=std_logic lab=SH}
 C {lab_pin.sym} 1400 130 0 0 {name=l67 sig_type=std_logic lab=VSS}
-T {103 fF, plus the comparator input} 1440 120 0 0 0.2 0.2 {}
+T {26 fF, the comparator pair adds about 125 fF} 1440 120 0 0 0.2 0.2 {}
 C {capa.sym} 1700 100 0 0 {name=CWS m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1700 70 0 0 {name=l68 sig_type=std_logic lab=SH}
 C {lab_pin.sym} 1700 130 0 0 {name=l69 sig_type=std_logic lab=VSS}

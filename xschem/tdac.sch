@@ -28,9 +28,9 @@ C {lab_pin.sym} 20 -500 0 0 {name=l18 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -340 0 0 {name=MB2 W=2 L=4 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 20 -370 0 0 {name=l19 sig_type=std_logic lab=B1}
 C {lab_pin.sym} -20 -340 0 0 {name=l20 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 20 -310 0 0 {name=l21 sig_type=std_logic lab=VBU}
+C {lab_pin.sym} 20 -310 0 0 {name=l21 sig_type=std_logic lab=B2}
 C {lab_pin.sym} 20 -340 0 0 {name=l22 sig_type=std_logic lab=VDD}
-T {two VBP units in series, 125 nA} 40 -320 0 0 0.2 0.2 {}
+T {four VBP units in series, 62.5 nA} 40 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -340 0 0 {name=MD1 W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 420 -370 0 0 {name=l23 sig_type=std_logic lab=VBU}
 C {lab_pin.sym} 380 -340 0 0 {name=l24 sig_type=std_logic lab=VBU}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 1420 -370 0 0 {name=l43 sig_type=std_logic lab=VBU}
 C {lab_pin.sym} 1380 -340 0 0 {name=l44 sig_type=std_logic lab=VBU}
 C {lab_pin.sym} 1420 -310 0 0 {name=l45 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 -340 0 0 {name=l46 sig_type=std_logic lab=VSS}
-T {six diodes in parallel, so a unit of three in series carries 1/18} 400 -240 0 0 0.25 0.25 {}
+T {seven diodes in parallel, so a unit of three in series carries 1/21} 400 -240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MU1a W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l47 sig_type=std_logic lab=G0}
 C {lab_pin.sym} -20 200 0 0 {name=l48 sig_type=std_logic lab=VBU}
@@ -287,7 +287,7 @@ C {lab_pin.sym} 2820 490 0 0 {name=l223 sig_type=std_logic lab=U15B}
 C {lab_pin.sym} 2780 520 0 0 {name=l224 sig_type=std_logic lab=VBU}
 C {lab_pin.sym} 2820 550 0 0 {name=l225 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 520 0 0 {name=l226 sig_type=std_logic lab=VSS}
-T {15 unit sources, 24 um2 each, about 7.6 nA} 0 750 0 0 0.25 0.25 {}
+T {15 unit sources, 24 um2 each, about 3.0 nA} 0 750 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -50 0 0 {name=MSP0 W=1 L=0.5 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 20 -80 0 0 {name=l227 sig_type=std_logic lab=IOP}
 C {lab_pin.sym} -20 -50 0 0 {name=l228 sig_type=std_logic lab=T0}
@@ -329,3 +329,79 @@ C {lab_pin.sym} 1380 -50 0 0 {name=l256 sig_type=std_logic lab=T3B}
 C {lab_pin.sym} 1420 -20 0 0 {name=l257 sig_type=std_logic lab=G3}
 C {lab_pin.sym} 1420 -50 0 0 {name=l258 sig_type=std_logic lab=VSS}
 T {bit high steers its group to IOP and raises the threshold} 0 -130 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -500 0 0 {name=MB3 W=2 L=4 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 220 -530 0 0 {name=l301 sig_type=std_logic lab=B2}
+C {lab_pin.sym} 180 -500 0 0 {name=l302 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 220 -470 0 0 {name=l303 sig_type=std_logic lab=B3}
+C {lab_pin.sym} 220 -500 0 0 {name=l304 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -340 0 0 {name=MB4 W=2 L=4 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 220 -370 0 0 {name=l305 sig_type=std_logic lab=B3}
+C {lab_pin.sym} 180 -340 0 0 {name=l306 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 220 -310 0 0 {name=l307 sig_type=std_logic lab=VBU}
+C {lab_pin.sym} 220 -340 0 0 {name=l308 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -340 0 0 {name=MTH1 W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1820 -370 0 0 {name=l309 sig_type=std_logic lab=IOP}
+C {lab_pin.sym} 1780 -340 0 0 {name=l310 sig_type=std_logic lab=VBU}
+C {lab_pin.sym} 1820 -310 0 0 {name=l311 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 -340 0 0 {name=l312 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -340 0 0 {name=MTH2 W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2020 -370 0 0 {name=l313 sig_type=std_logic lab=IOP}
+C {lab_pin.sym} 1980 -340 0 0 {name=l314 sig_type=std_logic lab=VBU}
+C {lab_pin.sym} 2020 -310 0 0 {name=l315 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 -340 0 0 {name=l316 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -340 0 0 {name=MTH3 W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2220 -370 0 0 {name=l317 sig_type=std_logic lab=IOP}
+C {lab_pin.sym} 2180 -340 0 0 {name=l318 sig_type=std_logic lab=VBU}
+C {lab_pin.sym} 2220 -310 0 0 {name=l319 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 -340 0 0 {name=l320 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -340 0 0 {name=MTH4 W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2420 -370 0 0 {name=l321 sig_type=std_logic lab=IOP}
+C {lab_pin.sym} 2380 -340 0 0 {name=l322 sig_type=std_logic lab=VBU}
+C {lab_pin.sym} 2420 -310 0 0 {name=l323 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 -340 0 0 {name=l324 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -340 0 0 {name=MTH5 W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2620 -370 0 0 {name=l325 sig_type=std_logic lab=IOP}
+C {lab_pin.sym} 2580 -340 0 0 {name=l326 sig_type=std_logic lab=VBU}
+C {lab_pin.sym} 2620 -310 0 0 {name=l327 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2620 -340 0 0 {name=l328 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -340 0 0 {name=MTH6 W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2820 -370 0 0 {name=l329 sig_type=std_logic lab=IOP}
+C {lab_pin.sym} 2780 -340 0 0 {name=l330 sig_type=std_logic lab=VBU}
+C {lab_pin.sym} 2820 -310 0 0 {name=l331 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 -340 0 0 {name=l332 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -340 0 0 {name=MTH7 W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 3020 -370 0 0 {name=l333 sig_type=std_logic lab=IOP}
+C {lab_pin.sym} 2980 -340 0 0 {name=l334 sig_type=std_logic lab=VBU}
+C {lab_pin.sym} 3020 -310 0 0 {name=l335 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3020 -340 0 0 {name=l336 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 -340 0 0 {name=MTH8 W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 3220 -370 0 0 {name=l337 sig_type=std_logic lab=IOP}
+C {lab_pin.sym} 3180 -340 0 0 {name=l338 sig_type=std_logic lab=VBU}
+C {lab_pin.sym} 3220 -310 0 0 {name=l339 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3220 -340 0 0 {name=l340 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -340 0 0 {name=MTH9 W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 3420 -370 0 0 {name=l341 sig_type=std_logic lab=IOP}
+C {lab_pin.sym} 3380 -340 0 0 {name=l342 sig_type=std_logic lab=VBU}
+C {lab_pin.sym} 3420 -310 0 0 {name=l343 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3420 -340 0 0 {name=l344 sig_type=std_logic lab=VSS}
+T {threshold sink: ten diode copies and a half copy, 31.5 units, about 94 nA, so mid code sits near 830 e at tt} 1800 -240 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -340 0 0 {name=MD7 W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1620 -370 0 0 {name=l401 sig_type=std_logic lab=VBU}
+C {lab_pin.sym} 1580 -340 0 0 {name=l402 sig_type=std_logic lab=VBU}
+C {lab_pin.sym} 1620 -310 0 0 {name=l403 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 -340 0 0 {name=l404 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -340 0 0 {name=MTH10 W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 3620 -370 0 0 {name=l405 sig_type=std_logic lab=IOP}
+C {lab_pin.sym} 3580 -340 0 0 {name=l406 sig_type=std_logic lab=VBU}
+C {lab_pin.sym} 3620 -310 0 0 {name=l407 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3620 -340 0 0 {name=l408 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 -340 0 0 {name=MTH11a W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 3820 -370 0 0 {name=l501 sig_type=std_logic lab=IOP}
+C {lab_pin.sym} 3780 -340 0 0 {name=l502 sig_type=std_logic lab=VBU}
+C {lab_pin.sym} 3820 -310 0 0 {name=l503 sig_type=std_logic lab=TH11}
+C {lab_pin.sym} 3820 -340 0 0 {name=l504 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 -180 0 0 {name=MTH11b W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 3820 -210 0 0 {name=l505 sig_type=std_logic lab=TH11}
+C {lab_pin.sym} 3780 -180 0 0 {name=l506 sig_type=std_logic lab=VBU}
+C {lab_pin.sym} 3820 -150 0 0 {name=l507 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3820 -180 0 0 {name=l508 sig_type=std_logic lab=VSS}
