@@ -166,6 +166,19 @@ C {lab_pin.sym} 3220 170 0 0 {name=l115 sig_type=std_logic lab=DISC}
 C {lab_pin.sym} 3180 200 0 0 {name=l116 sig_type=std_logic lab=O2}
 C {lab_pin.sym} 3220 230 0 0 {name=l117 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3220 200 0 0 {name=l118 sig_type=std_logic lab=VSS}
+C {capa.sym} 800 300 0 0 {name=CWT m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 800 270 0 0 {name=l401 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 800 330 0 0 {name=l402 sig_type=std_logic lab=VSS}
+C {capa.sym} 1000 300 0 0 {name=CWD m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1000 270 0 0 {name=l403 sig_type=std_logic lab=DIA}
+C {lab_pin.sym} 1000 330 0 0 {name=l404 sig_type=std_logic lab=VSS}
+C {capa.sym} 1200 300 0 0 {name=CW2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1200 270 0 0 {name=l405 sig_type=std_logic lab=O2}
+C {lab_pin.sym} 1200 330 0 0 {name=l406 sig_type=std_logic lab=VSS}
+C {capa.sym} 1400 300 0 0 {name=CWQ m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1400 270 0 0 {name=l407 sig_type=std_logic lab=DISC}
+C {lab_pin.sym} 1400 330 0 0 {name=l408 sig_type=std_logic lab=VSS}
+T {wire estimates} 800 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MCV W=10 L=10 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 0 {name=l451 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 300 0 0 {name=l452 sig_type=std_logic lab=VCN}

@@ -118,3 +118,7 @@ C {lab_pin.sym} 780 720 0 0 {name=l87 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 820 750 0 0 {name=l88 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 720 0 0 {name=l89 sig_type=std_logic lab=VSS}
 T {two VBN units in series take the replica current back out of VBL} 840 740 0 0 0.2 0.2 {}
+C {capa.sym} 1700 -500 0 0 {name=CWI m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1700 -530 0 0 {name=l201 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1700 -470 0 0 {name=l202 sig_type=std_logic lab=VSS}
+T {wire estimate} 1740 -480 0 0 0.2 0.2 {}

@@ -385,6 +385,25 @@ C {lab_pin.sym} 3380 -340 0 0 {name=l342 sig_type=std_logic lab=VBU}
 C {lab_pin.sym} 3420 -310 0 0 {name=l343 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3420 -340 0 0 {name=l344 sig_type=std_logic lab=VSS}
 T {threshold sink: ten diode copies and a half copy, 31.5 units, about 94 nA, so mid code sits near 830 e at tt} 1800 -240 0 0 0.25 0.25 {}
+C {capa.sym} 1800 -560 0 0 {name=CWP m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1800 -590 0 0 {name=l345 sig_type=std_logic lab=IOP}
+C {lab_pin.sym} 1800 -530 0 0 {name=l346 sig_type=std_logic lab=VSS}
+C {capa.sym} 2000 -560 0 0 {name=CWN m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2000 -590 0 0 {name=l347 sig_type=std_logic lab=ION}
+C {lab_pin.sym} 2000 -530 0 0 {name=l348 sig_type=std_logic lab=VSS}
+C {capa.sym} 2200 -560 0 0 {name=CWG0 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2200 -590 0 0 {name=l349 sig_type=std_logic lab=G0}
+C {lab_pin.sym} 2200 -530 0 0 {name=l350 sig_type=std_logic lab=VSS}
+C {capa.sym} 2400 -560 0 0 {name=CWG1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2400 -590 0 0 {name=l351 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 2400 -530 0 0 {name=l352 sig_type=std_logic lab=VSS}
+C {capa.sym} 2600 -560 0 0 {name=CWG2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2600 -590 0 0 {name=l353 sig_type=std_logic lab=G2}
+C {lab_pin.sym} 2600 -530 0 0 {name=l354 sig_type=std_logic lab=VSS}
+C {capa.sym} 2800 -560 0 0 {name=CWG3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2800 -590 0 0 {name=l355 sig_type=std_logic lab=G3}
+C {lab_pin.sym} 2800 -530 0 0 {name=l356 sig_type=std_logic lab=VSS}
+T {wire estimates: IOP and ION run the length of the array} 1800 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -340 0 0 {name=MD7 W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 1620 -370 0 0 {name=l401 sig_type=std_logic lab=VBU}
 C {lab_pin.sym} 1580 -340 0 0 {name=l402 sig_type=std_logic lab=VBU}
