@@ -2,7 +2,7 @@ disc block bench
 .include build/netlist/disc.spice
 .include build/netlist/tdac.spice
 .param vdd=1.80 code=8
-.param vbl={vdd < 1.7 ? 0.85 : 0.8}
+.param vbl=0.8
 .param b3={floor(code/8)} b2={floor(code/4)-2*floor(code/8)}
 .param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 

@@ -3,7 +3,7 @@ shaper block bench
 .include build/netlist/disc.spice
 .include build/netlist/tdac.spice
 .param vdd=1.80 q=1620
-.param vbl={vdd < 1.7 ? 0.85 : 0.8}
+.param vbl=0.8
 
 * supplies
 VDD vdd0 0 {vdd}
