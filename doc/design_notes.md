@@ -157,6 +157,59 @@ and at ss the second of two 1620 e injections 36 us apart gave 6.1 mV at SH agai
 first. The limiters are now L = 5 um, about 2.5 nA, and the return takes 4.6 us at ss. The current
 into SENSE during the return is still under 0.1 pA, far below I_sat.
 
+## Trim range and mismatch
+
+The `mismatch` bench finds the threshold at codes 0, 8 and 15 of each of 30 fixed-seed mismatch
+samples by a charge search with isolated injections, in real electrons from the sample's own C_inj.
+
+**Trim DAC off centre.** The threshold sink was 100 nA from VBN in the discriminator, and the 15
+units were 6.9 nA each from VBP. Code 0 put the threshold below zero charge at tt and ff, so DISC
+stayed high, and the step was 105 to 120 e. The two sources also scaled differently over the
+corners, so mid code read 1004 e at ss against 780 e at ff. The threshold sink is now in `tdac` as
+ten and a half copies of the unit reference diode, so it follows the units. The reference is four
+VBP units in series (62.5 nA) into seven diodes, which gives units of about 3.0 nA. Without
+mismatch, mid code reads 833 e at tt. Over the 30 samples it averages 840, 906 and 828 e at tt, ss
+and ff, the step averages 50, 53 and 48 e, and codes 0 and 15 stay between 165 and 705 e and
+between 987 and 1577 e.
+
+**Pre-trim spread of 159 e.** The first 10-sample run gave a mid-code sigma of 159 e at tt, almost
+all from 1.4 mV rms of discriminator offset: 1.06 mV from the 20 um2 input pair and 0.93 mV from
+the 32 um2 low-Vt mirror. The pair is now 51 um2 (W = 32 um, L = 1.6 um, the same W/L) and the
+mirror 128 um2 (W = 8 um, L = 16 um). The offset is now about 0.9 mV rms, and the mid-code sigma
+is 102, 134 and 80 e at tt, ss and ff.
+
+**Comparator pair loading SH.** A 65 um2 pair put about 110 fF more on SH than the 20 um2 one, so
+the gain at SH fell from 9.4 to 8.8 uV/e and the 1620 e peak came 0.14 us later. The pair's gate
+now carries most of C_i, and the MIM part is 2 um by 2 um (about 9 fF). Peak times are 1.24, 1.46
+and 1.64 us at ff, tt and ss, against 1.24, 1.50 and 1.73 us before, and ENC is 67.0, 64.6 and
+76.1 e at tt, ss and ff, against 66.7, 63.8 and 75.5 e.
+
+**Mirror in triode at the trip.** A W = 4 um, L = 20 um mirror needed 0.96 V of V_SG at ff, so
+MP2 left saturation once O1 rose to the second stage's trip, and the mid-code threshold at ff rose
+from 9.3 to 11.5 mV. The mirror keeps the old W/L of 0.5 at the larger area.
+
+**Firing kicked the cascode bias.** The 0.55 V edge of O1 reaches VCN through MC2 and the clamp,
+and VCN, held only by its diode, moved by +8 and then -12 mV at every firing, with the cascode
+sources and the replica's source TR behind it. With the larger pair and a replica scaled to it
+(W = 32 um, L = 1.6 um), the kick reached SH - VBL, and the peak of a firing 1200 e pulse came
+0.3 us early, so tpeak_linear read 28.2% at tt. The replica is back to W = 10 um, L = 0.5 um,
+since it only sets the cascode headroom, and a 0.9 pF MOS capacitor (MCV) holds VCN. A firing
+now moves the SH peak of 1200 e by 0.006 mV, and tpeak_linear reads 22.8% at tt and 26.1% at ff
+(24.0% and 27.0% before).
+
+**C_inj read 5.4 or 7.6 fF in slow samples.** The first version of the bench ran the sensor-pulse
+AC with INJ low and the injection AC with INJ high, as the pulse bench does. In some ss samples
+the two operating points differed, the ratio at OUT no longer equalled the ratio at SENSE, and
+C_inj read 5.4 or 7.6 fF where it is 6.4 fF. Both AC runs now hold INJ high, and C_inj reads
+6.38 to 6.44 fF over the 30 samples.
+
+**Operating point short of DC.** At ngspice's default reltol of 1e-3, the operating point of one
+ss sample at code 8 left OUT 0.35 mV from its DC level, and the transient moved OUT by 19 mV and
+SH by 1.5 mV before the injection, so that code read 1228 e against 1062 e at code 15. The same
+tolerance read the SH peak of a 1000 e injection 3.8% high at tt (9.54 mV against 9.18 mV at
+reltol 1e-4 and 1e-5). The bench runs at reltol = 1e-4 with an 80 ns step limit, which reads that
+peak within 0.1%.
+
 ## Layout notes
 
 The shaper's pseudo-resistor strings and their replica have their bodies on VBL, the injection
