@@ -20,16 +20,17 @@ setplot const
 let failed = 0
 
 * Calibrate C_inj against the sensor pulse at 1 MHz
-* The AC runs with INJ high, since INJN reaches VINJH only through the slow return path.
+* Both AC runs hold INJ high, which connects INJN to VINJL. Switching INJ between the two runs
+* moved C_inj by up to 18% in slow mismatch samples.
 op
 set opplot = $curplot
 setplot const
 let vdd_level = {$opplot}.v(vdd)
+alter @vinj[pulse] = [ $&vdd_level $&vdd_level 5u 2n 2n 8u 100u ]
 alter isignal acmag = 1
 ac lin 1 1meg 1meg
 set sigplot = $curplot
 alter isignal acmag = 0
-alter @vinj[pulse] = [ $&vdd_level $&vdd_level 5u 2n 2n 8u 100u ]
 alter vinjl acmag = 1
 ac lin 1 1meg 1meg
 set injplot = $curplot
