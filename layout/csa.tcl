@@ -1,0 +1,706 @@
+# Charge amplifier core layout
+
+set out [expr {[info exists env(CSA_GDS)] ? $env(CSA_GDS) : "build/layout/csa.gds"}]
+drc off
+
+# Devices, one diffusion island each
+# w is the width of one finger. A stack is a series string on one diffusion, its inner
+# nodes named from the option. Dummies are end fingers shorted to their outer column.
+# The reset switch's contacts cover 30% of its width and its pins reach 1.6 um out, which cuts
+# its coupling from AMP to G.
+set devices {
+    MIN_L   nfet_01v8      1.71 0.5  14 FOLD  G     VSS   {dummies 1}
+    MRIN    nfet_01v8      1.71 0.5  1  RFOLD RG    VSS   {dummies 1}
+    MIN_R   nfet_01v8      1.71 0.5  14 FOLD  G     VSS   {dummies 1}
+    DMF_L   nfet_01v8      0.42 1    1  VSS   VSS   VSS   {}
+    MFR1    nfet_01v8      0.42 1    1  VGF   VGF   RG    {}
+    MFR2    nfet_01v8      0.42 1    1  VGF   VGF   RG    {}
+    MFR3    nfet_01v8      0.42 1    1  VGF   VGF   RG    {}
+    MFR4    nfet_01v8      0.42 1    1  VGF   VGF   RG    {}
+    MFR5    nfet_01v8      0.42 1    1  VGF   VGF   RG    {}
+    MF      nfet_01v8      0.42 1    1  AMP   VGF   G     {}
+    MFR6    nfet_01v8      0.42 1    1  VGF   VGF   RG    {}
+    MFR7    nfet_01v8      0.42 1    1  VGF   VGF   RG    {}
+    MFR8    nfet_01v8      0.42 1    1  VGF   VGF   RG    {}
+    MFR9    nfet_01v8      0.42 1    1  VGF   VGF   RG    {}
+    MFR10   nfet_01v8      0.42 1    1  VGF   VGF   RG    {}
+    DMF_R   nfet_01v8      0.42 1    1  VSS   VSS   VSS   {}
+    MRST    nfet_01v8      0.84 0.15 1  AMP   RST   G     {diffcov 30 reach 1.6}
+    MRSTD   nfet_01v8      0.42 0.15 1  G     RSTB  G     {diffcov 30}
+    MCN     nfet_01v8      2    0.5  1  AMP   VCNF  NSINK {}
+    MSNK    nfet_01v8      0.5  4    4  NSINK VNKF  VSS   {}
+    MRSNK   nfet_01v8      0.5  4    7  RG    VNKF  VSS   {stack RS}
+    MCFNK   nfet_01v8      4    8    2  VSS   VNKF  VSS   {}
+    MCFCN   nfet_01v8      5    5    1  VSS   VCNF  VSS   {}
+    MSRC_1  pfet_01v8      0.5  4    7  FOLD  VPIF  VDD   {}
+    MSRC_2  pfet_01v8      0.5  4    7  FOLD  VPIF  VDD   {}
+    MSRC_3  pfet_01v8      0.5  4    7  FOLD  VPIF  VDD   {}
+    MSRC_4  pfet_01v8      0.5  4    7  FOLD  VPIF  VDD   {}
+    MCP     pfet_01v8      2    0.5  1  AMP   VCPF  FOLD  {}
+    MRSRC   pfet_01v8      0.5  4    1  RFOLD VPIF  VDD   {}
+    MRCP    pfet_01v8      0.42 3    1  RG    VCPF  RFOLD {}
+    MSB     pfet_01v8      0.42 2    1  SENSE SENSE VDD   {}
+    MSRS    pfet_01v8      0.42 0.35 1  SENSE RSTB  VDD   {}
+    MPF     pfet_01v8      0.42 10   2  VGF   VPF   VDD   {stack PFM}
+    MSFB    pfet_01v8      0.5  4    4  OUT   VPIF  VDD   {}
+    MCFPI   pfet_01v8      5    10   2  VDD   VPIF  VDD   {}
+    MCFCP   pfet_01v8      5    5    1  VDD   VCPF  VDD   {}
+    MSF     pfet_01v8_lvt  1    0.5  4  VSS   AMP   OUT   {}
+    MPRPI   pfet_01v8_lvt  0.42 10   1  VPIF  VPI   VPI   {}
+    MBYPI   pfet_01v8_lvt  0.42 0.35 1  VPIF  RSTB  VPI   {}
+    MPRNK   pfet_01v8_lvt  0.42 10   1  VNKF  VNK   VNK   {}
+    MBYNK   pfet_01v8_lvt  0.42 0.35 1  VNKF  RSTB  VNK   {}
+    MPRCP   pfet_01v8_lvt  0.42 10   1  VCPF  VCP   VCP   {}
+    MBYCP   pfet_01v8_lvt  0.42 0.35 1  VCPF  RSTB  VCP   {}
+    MPRCN   pfet_01v8_lvt  0.42 10   1  VCNF  VCN   VCN   {}
+    MBYCN   pfet_01v8_lvt  0.42 0.35 1  VCNF  RSTB  VCN   {}
+}
+
+# MIM capacitors: name, top plate, bottom plate, side in um, drawn by hand or by the kit
+# C_f and C_inj are under the generator's 2 um minimum, which it would clamp without a word.
+set capacitors {
+    CC    G      SENSE 22.2 kit
+    CINJ  SENSE  INJN  1.45 hand
+    CRG   RG     VSS   7    kit
+    CF    SENSE  AMP   1.1  hand
+}
+
+# Rows from the bottom up, each a list of wells with the islands in them
+# The input pair sits next to the MIM row, so G stays short, and the switches keep to rows
+# whose channels hold no SENSE track.
+set rows {
+    {VSS {MIN_L MRIN MIN_R MRSTD MRST}}
+    {VSS {DMF_L MFR1 MFR2 MFR3 MFR4 MFR5 MF MFR6 MFR7 MFR8 MFR9 MFR10 DMF_R}}
+    {VCN {MPRCN MBYCN} VDD {MRCP MSB MSRS MRSRC MCP} OUT {MSF}}
+    {VSS {MCFNK MSNK MCN}}
+    {VDD {MSRC_1 MCFCP}}
+    {VDD {MSRC_2}}
+    {VDD {MSRC_3}}
+    {VDD {MSRC_4}}
+    {VSS {MRSNK MCFCN}}
+    {VDD {MPF MSFB}}
+    {VDD {MCFPI} VPI {MPRPI MBYPI}}
+    {VNK {MPRNK MBYNK} VCP {MPRCP MBYCP}}
+}
+
+set ports {VDD VSS SENSE OUT INJN RST RSTB VPI VNK VCP VCN VPF}
+
+# Kinds of net for the channel order. A step on AMP or OUT that reaches a held bias line
+# returns to the input through the fold current, so the loud nets keep away from those too.
+set quiet {G SENSE}
+set switching {RST RSTB INJN}
+set loud {AMP OUT FOLD}
+set bias {VGF RG RFOLD VPIF VCPF VCNF VNKF}
+set clashes {{switching loud} {switching bias} {bias loud} {switching quiet} {loud quiet}}
+proc class {net} {
+    foreach kind {quiet switching loud bias} {
+        if {$net in [set ::$kind]} { return $kind }
+    }
+    return neutral
+}
+
+# Trunks kept at least apart slots from each other, and the signal lines far slots from the
+# quiet ones, since Magic couples metal 4 wires up to 8 um apart: a coupling from AMP to SENSE adds to C_f,
+# from INJN to SENSE to C_inj, from FOLD to G to the input device's Miller capacitance, from
+# AMP or OUT to a bias line to the feedback, and switching lines stay off the quiet nodes
+set apart 7
+set far 12
+set pairs {}
+foreach {a others} {
+    G     {AMP FOLD OUT INJN RST RSTB}
+    SENSE {AMP FOLD OUT INJN RST RSTB}
+    AMP   {VGF RG RFOLD VPIF VCPF VCNF VNKF INJN RST RSTB}
+    OUT   {VGF RG RFOLD VPIF VCPF VCNF VNKF}
+    RG    {INJN RST RSTB}
+} {
+    foreach b $others { lappend pairs [list $a $b] [list $b $a] }
+}
+
+# Geometry
+set margin 1.0
+set track_width 0.34
+set track_pitch 0.7
+set trunk_width 0.34
+set trunk_pitch 0.7
+set riser_width 0.28
+set cell_gap 0.6
+set well_gap 2.6
+set mim_gap 2.0
+set mim_clear 1.5
+
+# Drawing helpers, in um on the 5 nm grid
+proc + {a b} { return [expr {$a + $b}] }
+proc - {a b} { return [expr {$a - $b}] }
+proc / {a b} { return [expr {double($a) / $b}] }
+proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc at {x0 y0 x1 y1} {
+    box values [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    at $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+proc extent {layer {window {-500 -500 500 500}}} {
+    at {*}$window
+    select clear
+    select area $layer
+    set found [lmap v [select bbox] {magic::i2u $v}]
+    select clear
+    return $found
+}
+
+# Vias, centred on x y; a via onto a strap spreads its metal 1 along the strap
+proc via1 {x y {along h}} {
+    lassign [expr {$along eq "h" ? {0.18 0.13} : {0.13 0.18}}] a b
+    rect via1 [- $x 0.13] [- $y 0.13] [+ $x 0.13] [+ $y 0.13]
+    rect m1 [- $x $a] [- $y $b] [+ $x $a] [+ $y $b]
+    rect m2 [- $x 0.13] [- $y 0.18] [+ $x 0.13] [+ $y 0.18]
+}
+
+proc via2 {x y} {
+    rect via2 [- $x 0.14] [- $y 0.14] [+ $x 0.14] [+ $y 0.14]
+    rect m2 [- $x 0.14] [- $y 0.19] [+ $x 0.14] [+ $y 0.19]
+    rect m3 [- $x 0.19] [- $y 0.165] [+ $x 0.19] [+ $y 0.165]
+}
+
+proc via3 {x y} {
+    rect via3 [- $x 0.16] [- $y 0.16] [+ $x 0.16] [+ $y 0.16]
+    rect m4 [- $x 0.165] [- $y 0.165] [+ $x 0.165] [+ $y 0.165]
+    rect m3 [- $x 0.21] [- $y 0.16] [+ $x 0.21] [+ $y 0.16]
+}
+
+
+# Column and gate nets of one island
+proc fingers {nf drain gate source options} {
+    if {[dict exists $options stack]} {
+        set columns [list $drain]
+        for {set k 1} {$k < $nf} {incr k} { lappend columns [dict get $options stack]$k }
+        lappend columns $source
+        return [list $columns [lrepeat $nf $gate]]
+    }
+    set columns {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend columns [expr {$k % 2 ? $drain : $source}] }
+    set gates [lrepeat $nf $gate]
+    if {[dict exists $options dummies]} {
+        set columns [list [lindex $columns 0] {*}$columns [lindex $columns end]]
+        set gates [list [lindex $columns 0] {*}$gates [lindex $columns end]]
+    }
+    return [list $columns $gates]
+}
+
+# Draw one island in a cell of its own: the kit's generator, then the straps
+# The gates join on local interconnect below the diffusion, with one contact up to metal 1,
+# and the source columns drop past them to a strap at the bottom, while the drain columns
+# rise to a strap on top. The gate so lies next to the source, away from the drain, which
+# keeps the Miller coupling of each device to its own.
+proc island {name model w l nf drain gate source options} {
+    lassign [fingers $nf $drain $gate $source $options] columns gates
+    set nf [llength $gates]
+    set cell csa_[string tolower $name]
+    load $cell
+    box values 0 0 0 0
+    set parameters [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
+        [list w $w l $l nf $nf guard 0 topc 0 botc 1 viagate 0 viasrc 100 viadrn 100]]
+    if {[dict exists $options diffcov]} {
+        set cover [dict get $options diffcov]
+        dict set parameters diffcov $cover
+        dict set parameters viasrc $cover
+        dict set parameters viadrn $cover
+    }
+    sky130::sky130_fd_pr__${model}_draw $parameters
+
+    # Measure what the generator drew
+    set p [string match pfet* $model]
+    lassign [extent [expr {$p ? "pdiffc" : "ndiffc"}]] cx0 cy0 cx1 cy1
+    set pitch [expr {($cx1 - $cx0 - 0.17) / $nf}]
+    for {set k 0} {$k <= $nf} {incr k} { lappend column [expr {$cx0 + 0.085 + $k * $pitch}] }
+    lassign [extent polycont] px0 py0 px1 py1
+    set pad [expr {($px1 - $px0 - ($nf - 1) * $pitch) / 2 + 0.08}]
+    lassign [extent m1] mx0 bottom mx1 top
+    lassign [extent [expr {$p ? "pdiff" : "ndiff"}]] dx0 dy0 dx1 dy1
+    set first [lindex $column 0]
+    set last [lindex $column end]
+
+    # Sort the columns
+    set up {}
+    set down {}
+    foreach net $columns x $column {
+        if {$net eq $source} { lappend down $x } elseif {$net eq $drain} { lappend up $x }
+    }
+
+    # Pins beyond the ends: the drain's on the side where a drain column ends the island, so
+    # that neither strap runs past the other net's end column
+    set reach [expr {[dict exists $options reach] ? [dict get $options reach] : 0.6}]
+    if {[llength $up] && [lindex $up end] == $last} {
+        set xd [+ $last $reach]
+        set xs [- $first $reach]
+    } else {
+        set xd [- $first $reach]
+        set xs [+ $last $reach]
+    }
+
+    # Tie each dummy's gate to its outer column
+    set real {}
+    for {set k 0} {$k < $nf} {incr k} {
+        set centre [expr {([lindex $column $k] + [lindex $column [+ $k 1]]) / 2}]
+        set end [expr {$k == 0 ? 0 : ($k == $nf - 1 ? $nf : -1)}]
+        if {[lindex $gates $k] ne $gate && $end >= 0} {
+            set x [lindex $column $end]
+            rect li [expr {min($x - 0.085, $centre - $pad)}] $py0 [expr {max($x + 0.085, $centre + $pad)}] $py1
+            rect li [- $x 0.085] $py1 [+ $x 0.085] [+ $bottom 0.05]
+        } else {
+            lappend real $centre
+        }
+    }
+
+    # Gate strap and its contact: beyond the source pin, so that the gate's riser crosses no
+    # drain strap, or under the middle finger where dummies take the ends
+    set gx0 [expr {[lindex $real 0] - $pad}]
+    set gx1 [expr {[lindex $real end] + $pad}]
+    set yg [expr {($py0 + $py1) / 2}]
+    if {[dict exists $options dummies]} {
+        set xg [lindex $real [expr {[llength $real] / 2}]]
+    } else {
+        set xg [expr {$xs < $first ? $xs - 0.6 : $xs + 0.6}]
+        set gx0 [expr {min($gx0, $xg - 0.085)}]
+        set gx1 [expr {max($gx1, $xg + 0.085)}]
+    }
+    rect li $gx0 $py0 $gx1 $py1
+    rect li [- $xg 0.085] [- $yg 0.085] [+ $xg 0.085] $py1
+    rect mcon [- $xg 0.085] [- $yg 0.085] [+ $xg 0.085] [+ $yg 0.085]
+    via1 $xg $yg v
+    set pins [list [list $gate $xg $yg]]
+
+    # Drain strap on top, well clear of the gates' poly ends
+    set ytop $top
+    if {[llength $up]} {
+        set ytop [+ $top 1.0]
+        rect m1 [expr {min($xd - 0.18, [lindex $up 0] - 0.115)}] [+ $top 0.7] \
+            [expr {max($xd + 0.18, [lindex $up end] + 0.115)}] $ytop
+        foreach x $up { rect m1 [- $x 0.115] [- $top 0.01] [+ $x 0.115] [+ $top 0.71] }
+        via1 $xd [+ $top 0.85]
+        lappend pins [list $drain $xd [+ $top 0.85]]
+    }
+
+    # Source strap at the bottom, under the gate contact
+    set ys0 [expr {min($yg - 0.32, $dy0 - 0.44, $py0 - 0.3) - 0.3}]
+    set sx0 [expr {min($xs - 0.18, [lindex $down 0] - 0.115)}]
+    set sx1 [expr {max($xs + 0.18, [lindex $down end] + 0.115)}]
+    rect m1 $sx0 $ys0 $sx1 [+ $ys0 0.3]
+    foreach x $down { rect m1 [- $x 0.115] [+ $ys0 0.29] [+ $x 0.115] [+ $bottom 0.01] }
+    via1 $xs [+ $ys0 0.15]
+    lappend pins [list $source $xs [+ $ys0 0.15]]
+
+    set left [expr {min($first - $reach - 0.2, $cx0 - 0.4, $xg - 0.2)}]
+    set right [expr {max($last + $reach + 0.2, $cx1 + 0.4, $xg + 0.2)}]
+    set ::cell($name) [dict create name $cell model $model pins $pins \
+        box [list $left $ys0 $right $ytop] source $source strap [list $sx0 $sx1] \
+        diffusion [list $dy0 $dy1]]
+}
+
+# A MIM capacitor in a cell of its own; the bottom plate is taken up to metal 4 on the right
+proc mim {name top bottom side how} {
+    set cell csa_[string tolower $name]
+    load $cell
+    box values 0 0 0 0
+    set half [expr {$side / 2.0}]
+    if {$how eq "kit"} {
+        sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+            [list w $side l $side]]
+        lassign [extent mimcap] mx0 my0 mx1 my1
+        lassign [extent m4 [list [+ $mx1 0.1] -500 500 500]] bx0 by0 bx1 by1
+        set xb [expr {($bx0 + $bx1) / 2}]
+        set yb [- $by1 0.3]
+    } else {
+        # Plate with one minimum contact in its middle and the bottom plate at its least margin,
+        # which keeps the metal 4 over the bottom plate, and so the coupling past C_f, small
+        lassign [list -$half -$half $half $half] mx0 my0 mx1 my1
+        rect mimcap $mx0 $my0 $mx1 $my1
+        rect mimcc -0.16 -0.16 0.16 0.16
+        rect m4 -0.165 -0.165 0.165 0.165
+        set xb [+ $mx1 2.0]
+        set yb [- $my1 0.16]
+        rect m3 [- $mx0 0.14] [- $my0 0.14] [+ $xb 0.26] [+ $my1 0.14]
+        rect via3 [- $xb 0.16] [- $yb 0.16] [+ $xb 0.16] [+ $yb 0.16]
+        rect m4 [- $xb 0.165] [- $yb 0.165] [+ $xb 0.165] [+ $yb 0.165]
+    }
+    set box [extent m3]
+    set pins [list [list $top [expr {($mx0 + $mx1) / 2}] [expr {$how eq "kit" ? $my1 - 0.5 : 0}]] [list $bottom $xb $yb]]
+    # A ground wire rises between the two plates' wires of a small capacitor, whose coupling
+    # would add to its value
+    if {$how eq "hand"} { lappend pins [list VSS [+ $mx1 1.0] [- $my1 0.3]] }
+    set ::cell($name) [dict create name $cell box $box pins $pins]
+}
+
+# Build the cells
+foreach {name model w l nf drain gate source options} $devices {
+    island $name $model $w $l $nf $drain $gate $source $options
+}
+foreach {name top bottom side how} $capacitors {
+    mim $name $top $bottom $side $how
+}
+if {[info exists env(CSA_WIDTHS)]} {
+    foreach name [lsort [array names cell]] {
+        lassign [dict get $cell($name) box] x0 y0 x1 y1
+        puts [format "width %-8s %6.2f" $name [- $x1 $x0]]
+    }
+}
+
+# Lay out the rows along x; every pin keeps its channel, with y taken from the row's base
+# Channel -1 runs above the MIM row, channel k above row k.
+set placed {}
+set pins {}
+# Each MIM's top is level with the tallest one's, which keeps the wires up to the channel short.
+set mimtop [tcl::mathfunc::max {*}[lmap {name top bottom side how} $capacitors {
+    lassign [dict get $cell($name) box] x0 y0 x1 y1; - $y1 $y0}]]
+set x $margin
+foreach {name top bottom side how} $capacitors {
+    lassign [dict get $cell($name) box] x0 y0 x1 y1
+    set dx [- $x $x0]
+    set dy [- $mimtop $y1]
+    lappend placed [list $name -1 $dx $dy]
+    foreach pin [dict get $cell($name) pins] {
+        lassign $pin net px py
+        lappend pins [list -1 $net [+ $px $dx] [+ $py $dy] drop]
+    }
+    set x [expr {$x + $x1 - $x0 + $mim_gap}]
+}
+set right [- $x $mim_gap]
+
+set index 0
+set rails {}
+foreach row $rows {
+    set x $margin
+    foreach {well names} $row {
+        set first [+ $x 1.0]
+        set x $first
+        set top 0
+        foreach name $names {
+            lassign [dict get $cell($name) box] x0 y0 x1 y1
+            set dx [- $x $x0]
+            set dy [- 0.52 $y0]
+            lappend placed [list $name $index $dx $dy]
+            set top [expr {max($top, $dy + [lindex [dict get $cell($name) diffusion] 1])}]
+            foreach pin [dict get $cell($name) pins] {
+                lassign $pin net px py
+                if {$net eq $well && $net eq [dict get $cell($name) source] && $py + $dy < 0.52 + 0.3} {
+                    # A source on the well's own net joins the rail
+                    lassign [dict get $cell($name) strap] sx0 sx1
+                    lappend rails [list $index tie [+ $sx0 $dx] [+ $sx1 $dx]]
+                } else {
+                    lappend pins [list $index $net [+ $px $dx] [+ $py $dy] riser]
+                }
+            }
+            set x [expr {$x + $x1 - $x0 + $cell_gap}]
+        }
+        set x [- $x $cell_gap]
+        lappend rails [list $index $well $first $x $top]
+        lappend pins [list $index $well [- $first 0.7] 0.235 riser]
+        set x [+ $x $well_gap]
+    }
+    set right [expr {max($right, $x - $well_gap)}]
+    incr index
+}
+set rowcount $index
+
+# Nets on more than one channel get a trunk on metal 4
+set spread {}
+foreach pin $pins {
+    lassign $pin channel net
+    dict lappend spread $net $channel
+}
+set trunks {}
+foreach net [dict keys $spread] {
+    set channels [lsort -integer -unique [dict get $spread $net]]
+    if {[llength $channels] > 1} {
+        dict set trunks $net [list [lindex $channels 0] [lindex $channels end]]
+    }
+}
+
+# Trunk slots: each trunk takes the free slot nearest the middle of its pins. A slot is free
+# over the channels that no other trunk there spans. Each trunk keeps a slot each side clear,
+# and a quiet one two.
+set slots [expr {int(($right - $margin) / $trunk_pitch) + 12}]
+proc slot_x {k} { return [expr {$::margin + 0.5 + $k * $::trunk_pitch}] }
+set taken {}
+foreach pin $pins {
+    lassign $pin channel net x y kind
+    if {$kind eq "drop"} {
+        for {set j 0} {$j < $slots} {incr j} {
+            if {abs([slot_x $j] - $x) < $trunk_width + 0.3} { dict lappend taken $j [list -1 -1] }
+        }
+    }
+}
+proc free {k lo hi} {
+    if {$k < 0 || $k >= $::slots} { return 0 }
+    if {![dict exists $::taken $k]} { return 1 }
+    foreach span [dict get $::taken $k] {
+        lassign $span a b
+        if {$lo <= $b && $a <= $hi} { return 0 }
+    }
+    return 1
+}
+proc too_near {net k lo hi} {
+    dict for {other place} $::placed_trunks {
+        lassign $place j a b
+        set need [expr {[lsort [list $net $other]] in {{AMP G} {AMP SENSE} {G OUT} {OUT SENSE}} ? $::far : $::apart}]
+        if {[list $net $other] in $::pairs && abs($j - $k) < $need && $lo <= $b && $a <= $hi} { return 1 }
+    }
+    # Nor does AMP's trunk run over the quiet nets' risers, or theirs over AMP's
+    foreach pin $::pins {
+        lassign $pin channel other x
+        if {$channel >= $lo && $channel <= $hi && [lsort [list $net $other]] in {{AMP G} {AMP SENSE}} \
+                && abs([slot_x $k] - $x) < 1.0} { return 1 }
+    }
+    return 0
+}
+set order [concat [lmap net $quiet {expr {[dict exists $trunks $net] ? $net : [continue]}}] \
+    [lsort [lmap net [dict keys $trunks] {expr {$net in $quiet ? [continue] : $net}}]]]
+set trunk {}
+set placed_trunks {}
+foreach net $order {
+    lassign [dict get $trunks $net] lo hi
+    # Aim at the MIM terminals where there are some, since those tracks pass over C_c
+    set mine [lsearch -all -inline -index 1 $pins $net]
+    set drops [lsearch -all -inline -index 4 $mine drop]
+    if {[llength $drops]} {
+        set aim [expr {[tcl::mathop::+ {*}[lmap pin $drops {lindex $pin 2}]] / [llength $drops]}]
+    } else {
+        set xs [lsort -real [lmap pin $mine {lindex $pin 2}]]
+        set aim [lindex $xs [expr {[llength $xs] / 2}]]
+    }
+    set want [expr {int(round(($aim - $margin - 0.5) / $trunk_pitch))}]
+    set wide [expr {$net in $quiet ? 2 : 1}]
+    for {set d 0} {$d < 2 * $slots} {incr d} {
+        set k [expr {$want + ($d % 2 ? -($d + 1) / 2 : $d / 2)}]
+        set ok 1
+        for {set j [- $k $wide]} {$j <= $k + $wide} {incr j} {
+            if {![free $j $lo $hi]} { set ok 0 }
+        }
+        if {$ok && ![too_near $net $k $lo $hi]} break
+    }
+    if {!$ok} { error "no slot is left for the trunk of $net" }
+    for {set j [- $k $wide]} {$j <= $k + $wide} {incr j} { dict lappend taken $j [list $lo $hi] }
+    dict set placed_trunks $net [list $k $lo $hi]
+    dict set trunk $net [slot_x $k]
+    if {[info exists env(CSA_WIDTHS)]} { puts "trunk $net [slot_x $k] $lo $hi" }
+}
+
+# Channel levels: packed from the left in groups, switching lines lowest, then the held bias
+# lines, whose many risers then cross no signal track, the supplies, the lines that carry the
+# signal, and the quiet nets on top
+proc pack {spans} {
+    set levels {}
+    set ends {}
+    foreach net [lsort -command {apply {{a b} {
+            expr {[lindex [dict get $::packing $a] 0] < [lindex [dict get $::packing $b] 0] ? -1 : 1}}}} [dict keys $spans]] {
+        lassign [dict get $spans $net] a b
+        set k 0
+        while {$k < [llength $ends] && [lindex $ends $k] + 0.4 > $a} { incr k }
+        if {$k == [llength $ends]} { lappend ends $b; lappend levels [list $net] } else {
+            lset ends $k $b
+            lset levels $k [concat [lindex $levels $k] $net]
+        }
+    }
+    return $levels
+}
+
+set channels {}
+set shields {}
+for {set c -1} {$c < $rowcount} {incr c} {
+    set here [lsearch -all -inline -index 0 -integer $pins $c]
+    set spans {}
+    foreach net [lsort -unique [lmap pin $here {lindex $pin 1}]] {
+        set xs [lmap pin [lsearch -all -inline -index 1 $here $net] {lindex $pin 2}]
+        if {[dict exists $trunk $net]} { lappend xs [dict get $trunk $net] }
+        set a [- [tcl::mathfunc::min {*}$xs] 0.3]
+        set b [+ [tcl::mathfunc::max {*}$xs] 0.3]
+        if {$b - $a < 1.0} { set b [+ $a 1.0] }
+        dict set spans $net [list $a $b]
+    }
+    # The ground between groups is the supply that this channel can reach
+    set shield {}
+    foreach net {VSS VDD} {
+        if {[dict exists $spans $net] || ([dict exists $trunks $net] && [lindex [dict get $trunks $net] 0] <= $c
+                && [lindex [dict get $trunks $net] 1] >= $c)} {
+            set shield $net
+            break
+        }
+    }
+    set groups [dict create switching {} bias {} neutral {} loud {} quiet {}]
+    dict for {net span} $spans {
+        dict set groups [class $net] $net $span
+    }
+    set present [lmap group {switching bias neutral loud quiet} {expr {[dict size [dict get $groups $group]] ? $group : [continue]}}]
+    set guards {}
+    set since [lindex $present 0]
+    foreach above [lrange $present 1 end] {
+        set guard [expr {$above eq "quiet"}]
+        foreach below $since {
+            if {[list $below $above] in $clashes} { set guard 1 }
+        }
+        lappend guards $guard
+        set since [expr {$guard ? [list $above] : [concat $since $above]}]
+    }
+    if {$shield ne "" && 1 in $guards} {
+        dict unset groups neutral $shield
+        set a [tcl::mathfunc::min {*}[lmap {net span} $spans {lindex $span 0}]]
+        set b [tcl::mathfunc::max {*}[lmap {net span} $spans {lindex $span 1}]]
+        if {[dict exists $trunk $shield]} {
+            set a [expr {min($a, [dict get $trunk $shield] - 0.3)}]
+            set b [expr {max($b, [dict get $trunk $shield] + 0.3)}]
+        }
+        dict set spans $shield [list $a $b]
+    }
+
+    # A ground track, or else an empty level, goes between groups that must not lie side by side,
+    # and the quiet nets keep a further empty level above it
+    set levels {}
+    foreach group $present guard [concat 0 $guards] {
+        if {$guard} { lappend levels [expr {$shield ne "" ? [list $shield] : {}}] }
+        if {$guard && $group eq "quiet"} { lappend levels {} }
+        set ::packing [dict get $groups $group]
+        lappend levels {*}[pack $::packing]
+    }
+    lappend channels [list $c $levels $spans]
+}
+
+# Stack the rows: the MIM row, then each channel and the row above it
+set base {}
+set level_y {}
+set reach {}
+set landing {}
+set labelled {}
+set y [+ $mimtop $mim_clear]
+foreach channel $channels {
+    lassign $channel c levels
+    dict set level_y $c $y
+    set y [expr {$y + [llength $levels] * $track_pitch + 0.6}]
+    if {$c + 1 < $rowcount} {
+        dict set base [+ $c 1] $y
+        set rowtop 0
+        foreach item [lsearch -all -inline -index 1 -integer $placed [+ $c 1]] {
+            lassign $item name row dx dy
+            lassign [dict get $cell($name) box] x0 y0 x1 y1
+            set rowtop [expr {max($rowtop, $dy + $y1)}]
+        }
+        set y [expr {$y + $rowtop + 0.6}]
+    }
+}
+dict set base -1 0
+
+# Draw the cells and the tap rails
+load csa
+foreach item $placed {
+    lassign $item name row dx dy
+    set y0 [dict get $base $row]
+    at $dx [+ $dy $y0] $dx [+ $dy $y0]
+    getcell [dict get $cell($name) name] child 0 0
+}
+foreach item $rails {
+    if {[lindex $item 1] eq "tie"} {
+        lassign $item row tie x0 x1
+        set y [dict get $base $row]
+        rect m1 $x0 [+ $y 0.3] $x1 [+ $y 0.53]
+        continue
+    }
+    lassign $item row well x0 x1 top
+    set y [dict get $base $row]
+    set tap [expr {$well eq "VSS" ? "psd" : "nsd"}]
+    rect $tap $x0 $y $x1 [+ $y 0.47]
+    rect [expr {$well eq "VSS" ? "psc" : "nsc"}] [+ $x0 0.12] [+ $y 0.15] [- $x1 0.12] [+ $y 0.32]
+    rect li [+ $x0 0.04] [+ $y 0.15] [- $x1 0.04] [+ $y 0.32]
+    rect mcon [+ $x0 0.2] [+ $y 0.15] [- $x1 0.2] [+ $y 0.32]
+    rect m1 [- $x0 0.9] [+ $y 0.09] $x1 [+ $y 0.38]
+    via1 [- $x0 0.7] [+ $y 0.235]
+    if {$well ne "VSS"} {
+        rect nwell [- $x0 0.4] [- $y 0.2] [+ $x1 0.3] [expr {$y + $top + 0.3}]
+    }
+}
+
+# A supply track on metal 3 across the middle of each row parts the channels below and above it,
+# since Magic couples two metal 3 wires that see each other across an empty row
+for {set row 0} {$row < $rowcount} {incr row} {
+    set supply [lsearch -inline -index 1 [lsearch -all -inline -index 0 -integer $rails $row] VSS]
+    if {$supply eq ""} { set supply [lsearch -inline -index 1 [lsearch -all -inline -index 0 -integer $rails $row] VDD] }
+    if {$supply eq ""} continue
+    set height 0
+    foreach item [lsearch -all -inline -index 1 -integer $placed $row] {
+        lassign $item name - dx dy
+        set height [expr {max($height, $dy + [lindex [dict get $cell($name) box] 3])}]
+    }
+    set ym [expr {[dict get $base $row] + $height / 2}]
+    set xr [expr {[lindex $supply 2] - 0.7}]
+    rect m3 [- $xr 0.3] [- $ym 0.17] $right [+ $ym 0.17]
+    via2 $xr $ym
+}
+
+# Draw each channel: tracks, risers from the row below, drops from the MIM row, trunk vias
+foreach channel $channels {
+    lassign $channel c levels spans
+    set y0 [dict get $level_y $c]
+    set k 0
+    foreach level $levels {
+        set yt [expr {$y0 + $k * $track_pitch + $track_width / 2}]
+        foreach net $level {
+            lassign [dict get $spans $net] a b
+            rect m3 $a [- $yt [/ $track_width 2]] $b [+ $yt [/ $track_width 2]]
+            if {[dict exists $trunk $net]} {
+                via3 [dict get $trunk $net] $yt
+                dict lappend reach $net $yt
+            }
+            dict lappend landing $c,$net $yt
+            if {![dict exists $trunk $net] && ![dict exists $labelled $net]} {
+                at [+ $a 0.4] [- $yt 0.1] [+ $a 0.6] [+ $yt 0.1]
+                label $net c m3
+                dict set labelled $net 1
+            }
+        }
+        incr k
+    }
+    # A riser or drop lands on every level of its net, so that ground tracks are joined
+    foreach pin [lsearch -all -inline -index 0 -integer $pins $c] {
+        lassign $pin c net px py kind
+        set ys [dict get $landing $c,$net]
+        set yt [tcl::mathfunc::max {*}$ys]
+        set py [+ $py [dict get $base [expr {$kind eq "drop" ? -1 : $c}]]]
+        if {$kind eq "drop"} {
+            rect m4 [- $px [/ $trunk_width 2]] $py [+ $px [/ $trunk_width 2]] [+ $yt 0.17]
+            foreach y $ys { via3 $px $y }
+        } else {
+            rect m2 [- $px [/ $riser_width 2]] $py [+ $px [/ $riser_width 2]] [+ $yt 0.19]
+            foreach y $ys { via2 $px $y }
+        }
+    }
+}
+
+# Trunks on metal 4, each with its net's label
+dict for {net xt} $trunk {
+    set ys [dict get $reach $net]
+    set y0 [tcl::mathfunc::min {*}$ys]
+    set y1 [tcl::mathfunc::max {*}$ys]
+    rect m4 [- $xt [/ $trunk_width 2]] [- $y0 0.3] [+ $xt [/ $trunk_width 2]] [+ $y1 0.3]
+    at [- $xt 0.1] [- $y1 0.1] [+ $xt 0.1] [+ $y1 0.1]
+    label $net c m4
+}
+
+# Write the layout
+select top cell
+set b [lmap v [select bbox] {magic::i2u $v}]
+puts [format "csa: %.2f x %.2f um" [- [lindex $b 2] [lindex $b 0]] [- [lindex $b 3] [lindex $b 1]]]
+if {[info exists env(CSA_DRC)]} {
+    drc on
+    drc check
+    drc catchup
+    set why [drc listall why]
+    puts "csa: [expr {[llength $why] / 2}] kinds of Magic DRC error"
+    foreach {rule boxes} $why {
+        puts "  $rule: [llength $boxes] at [lmap v [lindex $boxes 0] {magic::i2u $v}]"
+    }
+}
+file mkdir [file dirname $out]
+gds write $out
+quit -noprompt
