@@ -106,12 +106,6 @@ C {devices/lab_pin.sym} 1780 0 0 0 {name=l18 sig_type=std_logic lab=VNKF}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {output sink 1 uA, 4 VNK units} 1840 40 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2250 0 0 0 {name=CFOLD
-value=15f
-m=1}
-C {devices/lab_pin.sym} 2250 -30 0 1 {name=l21 sig_type=std_logic lab=FOLD}
-C {devices/lab_pin.sym} 2250 30 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {wire estimate, fold node} 2290 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=CC model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 230 0 1 {name=l23 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 0 290 0 1 {name=l24 sig_type=std_logic lab=SENSE}
