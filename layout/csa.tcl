@@ -316,14 +316,15 @@ proc mim {name top bottom side how} {
         set yb [- $by1 0.3]
     } else {
         # Plate with one minimum contact in its middle and the bottom plate at its least margin,
-        # which keeps the metal 4 over the bottom plate, and so the coupling past C_f, small
+        # led out low on a narrow strip, which keeps the coupling past C_f small
         lassign [list -$half -$half $half $half] mx0 my0 mx1 my1
         rect mimcap $mx0 $my0 $mx1 $my1
         rect mimcc -0.16 -0.16 0.16 0.16
         rect m4 -0.165 -0.165 0.165 0.165
         set xb [+ $mx1 2.0]
-        set yb [- $my1 0.16]
-        rect m3 [- $mx0 0.14] [- $my0 0.14] [+ $xb 0.26] [+ $my1 0.14]
+        set yb [+ $my0 0.06]
+        rect m3 [- $mx0 0.14] [- $my0 0.14] [+ $mx1 0.14] [+ $my1 0.14]
+        rect m3 $mx1 [- $my0 0.14] [+ $xb 0.26] [+ $my0 0.26]
         rect via3 [- $xb 0.16] [- $yb 0.16] [+ $xb 0.16] [+ $yb 0.16]
         rect m4 [- $xb 0.165] [- $yb 0.165] [+ $xb 0.165] [+ $yb 0.165]
     }
