@@ -6,8 +6,8 @@ drc off
 # Devices, one diffusion island each
 # w is the width of one finger. A stack is a series string on one diffusion, its inner
 # nodes named from the option. Dummies are end fingers shorted to their outer column.
-# The reset switch's contacts cover 30% of its width and its pins reach 1.6 um out, which cuts
-# its coupling from AMP to G.
+# The reset switches' contacts cover 30% of their width and their pins stand well apart, which
+# cuts the coupling between AMP, G, SENSE and the reset lines.
 set devices {
     MIN_L   nfet_01v8      1.71 0.5  14 FOLD  G     VSS   {dummies 1}
     MRIN    nfet_01v8      1.71 0.5  1  RFOLD RG    VSS   {dummies 1}
@@ -25,8 +25,8 @@ set devices {
     MFR9    nfet_01v8      0.42 1    1  VGF   VGF   RG    {}
     MFR10   nfet_01v8      0.42 1    1  VGF   VGF   RG    {}
     DMF_R   nfet_01v8      0.42 1    1  VSS   VSS   VSS   {}
-    MRST    nfet_01v8      0.84 0.15 1  AMP   RST   G     {diffcov 30 reach 1.6}
-    MRSTD   nfet_01v8      0.42 0.15 1  G     RSTB  G     {diffcov 30}
+    MRST    nfet_01v8      0.84 0.15 1  AMP   RST   G     {diffcov 30 reach 1.6 gate drain gap 1.6}
+    MRSTD   nfet_01v8      0.42 0.15 1  G     RSTB  G     {diffcov 30 gap 2.4}
     MCN     nfet_01v8      2    0.5  1  AMP   VCNF  NSINK {}
     MSNK    nfet_01v8      0.5  4    4  NSINK VNKF  VSS   {}
     MRSNK   nfet_01v8      0.5  4    7  RG    VNKF  VSS   {stack RS}
@@ -40,7 +40,7 @@ set devices {
     MRSRC   pfet_01v8      0.5  4    1  RFOLD VPIF  VDD   {}
     MRCP    pfet_01v8      0.42 3    1  RG    VCPF  RFOLD {}
     MSB     pfet_01v8      0.42 2    1  SENSE SENSE VDD   {}
-    MSRS    pfet_01v8      0.42 0.35 1  SENSE RSTB  VDD   {}
+    MSRS    pfet_01v8      0.42 0.35 1  SENSE RSTB  VDD   {gap 2.4}
     MPF     pfet_01v8      0.42 10   2  VGF   VPF   VDD   {stack PFM}
     MSFB    pfet_01v8      0.5  4    4  OUT   VPIF  VDD   {}
     MCFPI   pfet_01v8      5    10   2  VDD   VPIF  VDD   {}
@@ -69,9 +69,9 @@ set capacitors {
 # The input pair sits next to the MIM row, so G stays short, and the switches keep to rows
 # whose channels hold no SENSE track.
 set rows {
-    {VSS {MIN_L MRIN MIN_R MRSTD MRST}}
+    {VSS {MIN_L MRIN MIN_R MRST MRSTD}}
     {VSS {DMF_L MFR1 MFR2 MFR3 MFR4 MFR5 MF MFR6 MFR7 MFR8 MFR9 MFR10 DMF_R}}
-    {VCN {MPRCN MBYCN} VDD {MRCP MSB MSRS MRSRC MCP} OUT {MSF}}
+    {VCN {MBYCN MPRCN} VDD {MSRS MSB MRCP MRSRC MCP} OUT {MSF}}
     {VSS {MCFNK MSNK MCN}}
     {VDD {MSRC_1 MCFCP}}
     {VDD {MSRC_2}}
@@ -91,7 +91,7 @@ set quiet {G SENSE}
 set switching {RST RSTB INJN}
 set loud {AMP OUT FOLD}
 set bias {VGF RG RFOLD VPIF VCPF VCNF VNKF}
-set clashes {{switching loud} {switching bias} {bias loud} {switching quiet} {loud quiet}}
+set clashes {{switching loud} {bias switching} {bias loud} {switching quiet} {loud quiet}}
 proc class {net} {
     foreach kind {quiet switching loud bias} {
         if {$net in [set ::$kind]} { return $kind }
@@ -256,15 +256,18 @@ proc island {name model w l nf drain gate source options} {
         }
     }
 
-    # Gate strap and its contact: beyond the source pin, so that the gate's riser crosses no
-    # drain strap, or under the middle finger where dummies take the ends
+    # Gate strap and its contact: gap beyond the source pin, or the drain pin where the option
+    # says so, which keeps the gate's riser off the drain strap, or under the middle finger
+    # where dummies take the ends
     set gx0 [expr {[lindex $real 0] - $pad}]
     set gx1 [expr {[lindex $real end] + $pad}]
     set yg [expr {($py0 + $py1) / 2}]
+    set gap [expr {[dict exists $options gap] ? [dict get $options gap] : 0.6}]
+    set beyond [expr {[dict exists $options gate] && [dict get $options gate] eq "drain" ? $xd : $xs}]
     if {[dict exists $options dummies]} {
         set xg [lindex $real [expr {[llength $real] / 2}]]
     } else {
-        set xg [expr {$xs < $first ? $xs - 0.6 : $xs + 0.6}]
+        set xg [expr {$beyond < $first ? $beyond - $gap : $beyond + $gap}]
         set gx0 [expr {min($gx0, $xg - 0.085)}]
         set gx1 [expr {max($gx1, $xg + 0.085)}]
     }
@@ -421,6 +424,9 @@ foreach net [dict keys $spread] {
     }
 }
 
+# VSS's trunk reaches every channel, so that each can have a ground track
+dict set trunks VSS [list -1 [- $rowcount 1]]
+
 # Trunk slots: each trunk takes the free slot nearest the middle of its pins. A slot is free
 # over the channels that no other trunk there spans. Each trunk keeps a slot each side clear,
 # and a quiet one two.
@@ -458,8 +464,30 @@ proc too_near {net k lo hi} {
     }
     return 0
 }
-set order [concat [lmap net $quiet {expr {[dict exists $trunks $net] ? $net : [continue]}}] \
-    [lsort [lmap net [dict keys $trunks] {expr {$net in $quiet ? [continue] : $net}}]]]
+# Where a trunk would cross a track of a net that it must keep away from
+proc crossings {net x lo hi} {
+    set count 0
+    for {set c $lo} {$c <= $hi} {incr c} {
+        foreach pin [lsearch -all -inline -index 0 -integer $::pins $c] {
+            lassign $pin - other
+            if {[list $net $other] ni $::pairs || [info exists seen($c,$other)]} continue
+            set seen($c,$other) 1
+            set xs [lmap one [lsearch -all -inline -index 1 [lsearch -all -inline -index 0 -integer $::pins $c] $other] {lindex $one 2}]
+            if {[dict exists $::trunk $other]} { lappend xs [dict get $::trunk $other] }
+            if {$x > [tcl::mathfunc::min {*}$xs] - 0.5 && $x < [tcl::mathfunc::max {*}$xs] + 0.5} { incr count }
+        }
+    }
+    return $count
+}
+
+# Place the trunks, quiet nets first and switching lines last, each in the free slot that
+# crosses the fewest tracks it must keep away from, and then lies nearest its pins
+set order {}
+foreach kind {quiet loud bias neutral switching} {
+    foreach net [lsort [dict keys $trunks]] {
+        if {[class $net] eq $kind} { lappend order $net }
+    }
+}
 set trunk {}
 set placed_trunks {}
 foreach net $order {
@@ -473,26 +501,28 @@ foreach net $order {
         set xs [lsort -real [lmap pin $mine {lindex $pin 2}]]
         set aim [lindex $xs [expr {[llength $xs] / 2}]]
     }
-    set want [expr {int(round(($aim - $margin - 0.5) / $trunk_pitch))}]
+    set want [expr {($aim - $margin - 0.5) / $trunk_pitch}]
     set wide [expr {$net in $quiet ? 2 : 1}]
-    for {set d 0} {$d < 2 * $slots} {incr d} {
-        set k [expr {$want + ($d % 2 ? -($d + 1) / 2 : $d / 2)}]
+    set best {}
+    for {set k 0} {$k < $slots} {incr k} {
         set ok 1
         for {set j [- $k $wide]} {$j <= $k + $wide} {incr j} {
             if {![free $j $lo $hi]} { set ok 0 }
         }
-        if {$ok && ![too_near $net $k $lo $hi]} break
+        if {!$ok || [too_near $net $k $lo $hi]} continue
+        set cost [expr {20 * [crossings $net [slot_x $k] $lo $hi] + abs($k - $want)}]
+        if {$best eq "" || $cost < [lindex $best 1]} { set best [list $k $cost] }
     }
-    if {!$ok} { error "no slot is left for the trunk of $net" }
+    if {$best eq ""} { error "no slot is left for the trunk of $net" }
+    set k [lindex $best 0]
     for {set j [- $k $wide]} {$j <= $k + $wide} {incr j} { dict lappend taken $j [list $lo $hi] }
     dict set placed_trunks $net [list $k $lo $hi]
     dict set trunk $net [slot_x $k]
-    if {[info exists env(CSA_WIDTHS)]} { puts "trunk $net [slot_x $k] $lo $hi" }
 }
 
-# Channel levels: packed from the left in groups, switching lines lowest, then the held bias
-# lines, whose many risers then cross no signal track, the supplies, the lines that carry the
-# signal, and the quiet nets on top
+# Channel levels: packed from the left in groups, the held bias lines lowest, since their many
+# risers then cross no other track, then the supplies, the switching lines, the lines that carry
+# the signal, and the quiet nets on top
 proc pack {spans} {
     set levels {}
     set ends {}
@@ -531,11 +561,11 @@ for {set c -1} {$c < $rowcount} {incr c} {
             break
         }
     }
-    set groups [dict create switching {} bias {} neutral {} loud {} quiet {}]
+    set groups [dict create bias {} neutral {} switching {} loud {} quiet {}]
     dict for {net span} $spans {
         dict set groups [class $net] $net $span
     }
-    set present [lmap group {switching bias neutral loud quiet} {expr {[dict size [dict get $groups $group]] ? $group : [continue]}}]
+    set present [lmap group {bias neutral switching loud quiet} {expr {[dict size [dict get $groups $group]] ? $group : [continue]}}]
     set guards {}
     set since [lindex $present 0]
     foreach above [lrange $present 1 end] {
