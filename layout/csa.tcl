@@ -39,13 +39,16 @@ set devices {
     MCP     pfet_01v8      2    0.5  1  AMP   VCPF  FOLD  {}
     MRSRC   pfet_01v8      0.5  4    1  RFOLD VPIF  VDD   {}
     MRCP    pfet_01v8      0.42 3    1  RG    VCPF  RFOLD {}
-    MSB     pfet_01v8      0.42 2    1  SENSE SENSE VDD   {}
-    MSRS    pfet_01v8      0.42 0.35 1  SENSE RSTB  VDD   {gap 2.4}
+    MSB     pfet_01v8      0.42 2    1  SENSE SENSE VSQ   {}
+    MSRS    pfet_01v8      0.42 0.35 1  SENSE RSTB  VSQ   {gap 2.4}
     MPF     pfet_01v8      0.42 10   2  VGF   VPF   VDD   {stack PFM}
     MSFB    pfet_01v8      0.5  4    4  OUT   VPIF  VDD   {}
-    MCFPI   pfet_01v8      5    10   2  VDD   VPIF  VDD   {}
-    MCFCP   pfet_01v8      5    5    1  VDD   VCPF  VDD   {}
+    MCFPI   pfet_01v8      10   20   2  VDD   VPIF  VDD   {}
+    MCFCP   nfet_01v8      5    5    1  VSS   VCPF  VSS   {}
+    MCSQ    nfet_01v8      5    5    1  VSS   VSQ   VSS   {}
     MSF     pfet_01v8_lvt  1    0.5  4  VSS   AMP   OUT   {}
+    MSQ     pfet_01v8_lvt  1    1    1  VSS   VCNF  VSQ   {}
+    MSQC    pfet_01v8      0.5  4    1  VSQ   VPI   VDD   {}
     MPRPI   pfet_01v8_lvt  0.42 10   1  VPIF  VPI   VPI   {}
     MBYPI   pfet_01v8_lvt  0.42 0.35 1  VPIF  RSTB  VPI   {}
     MPRNK   pfet_01v8_lvt  0.42 10   1  VNKF  VNK   VNK   {}
@@ -69,18 +72,18 @@ set capacitors {
 # The input pair sits next to the MIM row, so G stays short, and the switches keep to rows
 # whose channels hold no SENSE track.
 set rows {
-    {VSS {MIN_L MRIN MIN_R MRST MRSTD}}
+    {VSS {MRSTD MIN_L MRIN MIN_R MRST}}
     {VSS {DMF_L MFR1 MFR2 MFR3 MFR4 MFR5 MF MFR6 MFR7 MFR8 MFR9 MFR10 DMF_R}}
-    {VCN {MBYCN MPRCN} VDD {MSRS MSB MRCP MRSRC MCP} OUT {MSF}}
-    {VSS {MCFNK MSNK MCN}}
-    {VDD {MSRC_1 MCFCP}}
-    {VDD {MSRC_2}}
+    {VSQ {MSRS MSB MSQ} FOLD {MCP} OUT {MSF} RFOLD {MRCP}}
+    {VSS {MCFNK MSNK MCN MCSQ}}
+    {VCN {MBYCN MPRCN} VDD {MSRC_1}}
+    {VDD {MSRC_2 MRSRC MSQC}}
     {VDD {MSRC_3}}
     {VDD {MSRC_4}}
-    {VSS {MRSNK MCFCN}}
+    {VSS {MRSNK MCFCN MCFCP}}
     {VDD {MPF MSFB}}
-    {VDD {MCFPI} VPI {MPRPI MBYPI}}
-    {VNK {MPRNK MBYNK} VCP {MPRCP MBYCP}}
+    {VDD {MCFPI}}
+    {VPI {MPRPI MBYPI} VNK {MPRNK MBYNK} VCP {MPRCP MBYCP}}
 }
 
 set ports {VDD VSS SENSE OUT INJN RST RSTB VPI VNK VCP VCN VPF}
@@ -90,7 +93,7 @@ set ports {VDD VSS SENSE OUT INJN RST RSTB VPI VNK VCP VCN VPF}
 set quiet {G SENSE}
 set switching {RST RSTB INJN}
 set loud {AMP OUT FOLD}
-set bias {VGF RG RFOLD VPIF VCPF VCNF VNKF}
+set bias {VGF RG RFOLD VPIF VCPF VCNF VNKF VSQ}
 set clashes {{switching loud} {bias switching} {bias loud} {switching quiet} {loud quiet}}
 proc class {net} {
     foreach kind {quiet switching loud bias} {
@@ -99,21 +102,19 @@ proc class {net} {
     return neutral
 }
 
-# Trunks kept at least apart slots from each other, and the signal lines far slots from the
-# quiet ones, since Magic couples metal 4 wires up to 8 um apart: a coupling from AMP to SENSE adds to C_f,
-# from INJN to SENSE to C_inj, from FOLD to G to the input device's Miller capacitance, from
-# AMP or OUT to a bias line to the feedback, and switching lines stay off the quiet nodes
+# Trunks of nets whose kinds clash are kept at least apart slots from each other, and far
+# slots from the quiet ones, since Magic couples metal 4 wires up to 8 um
+# apart: a coupling from AMP to SENSE adds to C_f, from AMP or OUT to a bias line to the
+# feedback, and a reset edge on a held bias line stays there
 set apart 7
 set far 12
 set pairs {}
-foreach {a others} {
-    G     {AMP FOLD OUT INJN RST RSTB}
-    SENSE {AMP FOLD OUT INJN RST RSTB}
-    AMP   {VGF RG RFOLD VPIF VCPF VCNF VNKF INJN RST RSTB}
-    OUT   {VGF RG RFOLD VPIF VCPF VCNF VNKF}
-    RG    {INJN RST RSTB}
-} {
-    foreach b $others { lappend pairs [list $a $b] [list $b $a] }
+foreach a [concat $quiet $switching $loud $bias] {
+    foreach b [concat $quiet $switching $loud $bias] {
+        if {[list [class $a] [class $b]] in $clashes || [list [class $b] [class $a]] in $clashes} {
+            lappend pairs [list $a $b]
+        }
+    }
 }
 
 # Geometry
@@ -431,6 +432,7 @@ dict set trunks VSS [list -1 [- $rowcount 1]]
 # over the channels that no other trunk there spans. Each trunk keeps a slot each side clear,
 # and a quiet one two.
 set slots [expr {int(($right - $margin) / $trunk_pitch) + 12}]
+set outside 8
 proc slot_x {k} { return [expr {$::margin + 0.5 + $k * $::trunk_pitch}] }
 set taken {}
 foreach pin $pins {
@@ -442,7 +444,7 @@ foreach pin $pins {
     }
 }
 proc free {k lo hi} {
-    if {$k < 0 || $k >= $::slots} { return 0 }
+    if {$k < -$::outside || $k >= $::slots} { return 0 }
     if {![dict exists $::taken $k]} { return 1 }
     foreach span [dict get $::taken $k] {
         lassign $span a b
@@ -453,7 +455,7 @@ proc free {k lo hi} {
 proc too_near {net k lo hi} {
     dict for {other place} $::placed_trunks {
         lassign $place j a b
-        set need [expr {[lsort [list $net $other]] in {{AMP G} {AMP SENSE} {G OUT} {OUT SENSE}} ? $::far : $::apart}]
+        set need [expr {$net in $::quiet || $other in $::quiet ? $::far : $::apart}]
         if {[list $net $other] in $::pairs && abs($j - $k) < $need && $lo <= $b && $a <= $hi} { return 1 }
     }
     # Nor does AMP's trunk run over the quiet nets' risers, or theirs over AMP's
@@ -504,7 +506,7 @@ foreach net $order {
     set want [expr {($aim - $margin - 0.5) / $trunk_pitch}]
     set wide [expr {$net in $quiet ? 2 : 1}]
     set best {}
-    for {set k 0} {$k < $slots} {incr k} {
+    for {set k [expr {-$outside}]} {$k < $slots} {incr k} {
         set ok 1
         for {set j [- $k $wide]} {$j <= $k + $wide} {incr j} {
             if {![free $j $lo $hi]} { set ok 0 }
@@ -518,6 +520,7 @@ foreach net $order {
     for {set j [- $k $wide]} {$j <= $k + $wide} {incr j} { dict lappend taken $j [list $lo $hi] }
     dict set placed_trunks $net [list $k $lo $hi]
     dict set trunk $net [slot_x $k]
+    if {[info exists env(CSA_TRUNKS)]} { puts "trunk $net [slot_x $k] $lo $hi cost [lindex $best 1]" }
 }
 
 # Channel levels: packed from the left in groups, the held bias lines lowest, since their many
