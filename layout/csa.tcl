@@ -7,7 +7,8 @@ drc off
 # w is the width of one finger. A stack is a series string on one diffusion, its inner
 # nodes named from the option. Dummies are end fingers shorted to their outer column.
 # The reset switches' contacts cover 30% of their width and their pins stand well apart, which
-# cuts the coupling between AMP, G, SENSE and the reset lines.
+# cuts the coupling between AMP, G, SENSE and the reset lines. The MOS capacitors are folded
+# into fingers of the schematic's length whose widths add up to its width.
 set devices {
     MIN_L   nfet_01v8      1.71 0.5  14 FOLD  G     VSS   {dummies 1}
     MRIN    nfet_01v8      1.71 0.5  1  RFOLD RG    VSS   {dummies 1}
@@ -69,19 +70,20 @@ set capacitors {
 }
 
 # Rows from the bottom up, each a list of wells with the islands in them
-# The input pair sits next to the MIM row, so G stays short, and the switches keep to rows
-# whose channels hold no SENSE track.
+# The input pair sits next to the MIM row, so G stays short, with the reset switches at the
+# ends of its row, and the source of the replica's gate current sits just above the replicas,
+# since every fF on VGF slows the start-up.
 set rows {
     {VSS {MRSTD MIN_L MRIN MIN_R MRST}}
     {VSS {DMF_L MFR1 MFR2 MFR3 MFR4 MFR5 MF MFR6 MFR7 MFR8 MFR9 MFR10 DMF_R}}
-    {VSQ {MSRS MSB MSQ} FOLD {MCP} OUT {MSF} RFOLD {MRCP}}
+    {VDD {MPF} VSQ {MSRS MSB MSQ} FOLD {MCP} OUT {MSF} RFOLD {MRCP}}
     {VSS {MCFNK MSNK MCN MCSQ}}
     {VCN {MBYCN MPRCN} VDD {MSRC_1}}
     {VDD {MSRC_2 MRSRC MSQC}}
     {VDD {MSRC_3}}
     {VDD {MSRC_4}}
     {VSS {MRSNK MCFCN MCFCP}}
-    {VDD {MPF MSFB}}
+    {VDD {MSFB}}
     {VDD {MCFPI}}
     {VPI {MPRPI MBYPI} VNK {MPRNK MBYNK} VCP {MPRCP MBYCP}}
 }
@@ -102,10 +104,10 @@ proc class {net} {
     return neutral
 }
 
-# Trunks of nets whose kinds clash are kept at least apart slots from each other, and far
-# slots from the quiet ones, since Magic couples metal 4 wires up to 8 um
-# apart: a coupling from AMP to SENSE adds to C_f, from AMP or OUT to a bias line to the
-# feedback, and a reset edge on a held bias line stays there
+# Trunks of nets whose kinds clash are kept at least apart slots from each other, and far slots
+# from the quiet ones, since Magic couples metal 4 wires up to 8 um apart. A coupling from AMP
+# to SENSE adds to C_f, one from AMP or OUT to a bias line adds to the feedback, and a reset
+# edge that reaches a held bias line stays there.
 set apart 7
 set far 12
 set pairs {}
@@ -259,13 +261,14 @@ proc island {name model w l nf drain gate source options} {
 
     # Gate strap and its contact: gap beyond the source pin, or the drain pin where the option
     # says so, which keeps the gate's riser off the drain strap, or under the middle finger
-    # where dummies take the ends
+    # where dummies take the ends or where the gate is the drain
     set gx0 [expr {[lindex $real 0] - $pad}]
     set gx1 [expr {[lindex $real end] + $pad}]
     set yg [expr {($py0 + $py1) / 2}]
     set gap [expr {[dict exists $options gap] ? [dict get $options gap] : 0.6}]
     set beyond [expr {[dict exists $options gate] && [dict get $options gate] eq "drain" ? $xd : $xs}]
-    if {[dict exists $options dummies]} {
+    set diode [expr {$gate eq $drain && $drain ne $source}]
+    if {[dict exists $options dummies] || $diode} {
         set xg [lindex $real [expr {[llength $real] / 2}]]
     } else {
         set xg [expr {$beyond < $first ? $beyond - $gap : $beyond + $gap}]
@@ -276,14 +279,23 @@ proc island {name model w l nf drain gate source options} {
     rect li [- $xg 0.085] [- $yg 0.085] [+ $xg 0.085] $py1
     rect mcon [- $xg 0.085] [- $yg 0.085] [+ $xg 0.085] [+ $yg 0.085]
     via1 $xg $yg v
-    set pins [list [list $gate $xg $yg]]
+    set pins [expr {$diode ? {} : [list [list $gate $xg $yg]]}]
 
-    # Drain strap on top, well clear of the gates' poly ends
+    # Drain strap on top, well clear of the gates' poly ends; a diode's gate rises to it
+    set straps {}
     set ytop $top
     if {[llength $up]} {
         set ytop [+ $top 1.0]
-        rect m1 [expr {min($xd - 0.18, [lindex $up 0] - 0.115)}] [+ $top 0.7] \
-            [expr {max($xd + 0.18, [lindex $up end] + 0.115)}] $ytop
+        set dx0 [expr {min($xd - 0.18, [lindex $up 0] - 0.115)}]
+        set dx1 [expr {max($xd + 0.18, [lindex $up end] + 0.115)}]
+        if {$diode} {
+            set dx0 [expr {min($dx0, $xg - 0.18)}]
+            set dx1 [expr {max($dx1, $xg + 0.18)}]
+            rect m2 [- $xg 0.14] $yg [+ $xg 0.14] [+ $top 0.85]
+            via1 $xg [+ $top 0.85]
+        }
+        rect m1 $dx0 [+ $top 0.7] $dx1 $ytop
+        lappend straps [list $drain $dx0 $dx1 [+ $top 0.7] $ytop]
         foreach x $up { rect m1 [- $x 0.115] [- $top 0.01] [+ $x 0.115] [+ $top 0.71] }
         via1 $xd [+ $top 0.85]
         lappend pins [list $drain $xd [+ $top 0.85]]
@@ -294,6 +306,7 @@ proc island {name model w l nf drain gate source options} {
     set sx0 [expr {min($xs - 0.18, [lindex $down 0] - 0.115)}]
     set sx1 [expr {max($xs + 0.18, [lindex $down end] + 0.115)}]
     rect m1 $sx0 $ys0 $sx1 [+ $ys0 0.3]
+    lappend straps [list $source $sx0 $sx1 $ys0 [+ $ys0 0.3]]
     foreach x $down { rect m1 [- $x 0.115] [+ $ys0 0.29] [+ $x 0.115] [+ $bottom 0.01] }
     via1 $xs [+ $ys0 0.15]
     lappend pins [list $source $xs [+ $ys0 0.15]]
@@ -302,7 +315,7 @@ proc island {name model w l nf drain gate source options} {
     set right [expr {max($last + $reach + 0.2, $cx1 + 0.4, $xg + 0.2)}]
     set ::cell($name) [dict create name $cell model $model pins $pins \
         box [list $left $ys0 $right $ytop] source $source strap [list $sx0 $sx1] \
-        diffusion [list $dy0 $dy1]]
+        diffusion [list $dy0 $dy1] straps $straps]
 }
 
 # A MIM capacitor in a cell of its own; the bottom plate is taken up to metal 4 on the right
@@ -347,12 +360,6 @@ foreach {name model w l nf drain gate source options} $devices {
 foreach {name top bottom side how} $capacitors {
     mim $name $top $bottom $side $how
 }
-if {[info exists env(CSA_WIDTHS)]} {
-    foreach name [lsort [array names cell]] {
-        lassign [dict get $cell($name) box] x0 y0 x1 y1
-        puts [format "width %-8s %6.2f" $name [- $x1 $x0]]
-    }
-}
 
 # Lay out the rows along x; every pin keeps its channel, with y taken from the row's base
 # Channel -1 runs above the MIM row, channel k above row k.
@@ -377,20 +384,39 @@ set right [- $x $mim_gap]
 
 set index 0
 set rails {}
+set bridges {}
 foreach row $rows {
     set x $margin
     foreach {well names} $row {
         set first [+ $x 1.0]
         set x $first
         set top 0
+        set before {}
         foreach name $names {
             lassign [dict get $cell($name) box] x0 y0 x1 y1
             set dx [- $x $x0]
             set dy [- 0.52 $y0]
             lappend placed [list $name $index $dx $dy]
             set top [expr {max($top, $dy + [lindex [dict get $cell($name) diffusion] 1])}]
+            # A strap on the same net and level as the neighbour's is joined to it, and needs no riser
+            set joined {}
+            set here {}
+            foreach strap [dict get $cell($name) straps] {
+                lassign $strap net sx0 sx1 sy0 sy1
+                set strap [list $net [+ $sx0 $dx] [+ $sx1 $dx] [+ $sy0 $dy] [+ $sy1 $dy]]
+                foreach old $before {
+                    lassign $old onet ox0 ox1 oy0 oy1
+                    if {$onet eq $net && abs($oy0 - [lindex $strap 3]) < 1e-6 && abs($oy1 - [lindex $strap 4]) < 1e-6} {
+                        lappend bridges [list $index $ox1 [lindex $strap 1] $oy0 $oy1]
+                        lappend joined [list $net [expr {($sy0 + $sy1) / 2}]]
+                    }
+                }
+                lappend here $strap
+            }
+            set before $here
             foreach pin [dict get $cell($name) pins] {
                 lassign $pin net px py
+                if {[lsearch -exact $joined [list $net $py]] >= 0} continue
                 if {$net eq $well && $net eq [dict get $cell($name) source] && $py + $dy < 0.52 + 0.3} {
                     # A source on the well's own net joins the rail
                     lassign [dict get $cell($name) strap] sx0 sx1
@@ -428,9 +454,9 @@ foreach net [dict keys $spread] {
 # VSS's trunk reaches every channel, so that each can have a ground track
 dict set trunks VSS [list -1 [- $rowcount 1]]
 
-# Trunk slots: each trunk takes the free slot nearest the middle of its pins. A slot is free
-# over the channels that no other trunk there spans. Each trunk keeps a slot each side clear,
-# and a quiet one two.
+# Trunk slots on a 0.7 um pitch, some beyond the rows on either side. A slot is free over the
+# channels that no other trunk there spans. Each trunk keeps a slot each side clear, and a
+# quiet one two.
 set slots [expr {int(($right - $margin) / $trunk_pitch) + 12}]
 set outside 8
 proc slot_x {k} { return [expr {$::margin + 0.5 + $k * $::trunk_pitch}] }
@@ -520,7 +546,6 @@ foreach net $order {
     for {set j [- $k $wide]} {$j <= $k + $wide} {incr j} { dict lappend taken $j [list $lo $hi] }
     dict set placed_trunks $net [list $k $lo $hi]
     dict set trunk $net [slot_x $k]
-    if {[info exists env(CSA_TRUNKS)]} { puts "trunk $net [slot_x $k] $lo $hi cost [lindex $best 1]" }
 }
 
 # Channel levels: packed from the left in groups, the held bias lines lowest, since their many
@@ -653,6 +678,13 @@ foreach item $rails {
     if {$well ne "VSS"} {
         rect nwell [- $x0 0.4] [- $y 0.2] [+ $x1 0.3] [expr {$y + $top + 0.3}]
     }
+}
+
+# Join neighbouring straps
+foreach item $bridges {
+    lassign $item row x0 x1 y0 y1
+    set y [dict get $base $row]
+    rect m1 [- $x0 0.01] [+ $y0 $y] [+ $x1 0.01] [+ $y1 $y]
 }
 
 # A supply track on metal 3 across the middle of each row parts the channels below and above it,
