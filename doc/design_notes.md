@@ -176,3 +176,63 @@ nominal supply and restores it.
 **A bench's own miss read as a simulator error.** Lines that began with "error:" made signoff void
 the whole run, so a peak at the window's edge could not fail its row as a figure. The benches now
 print such a miss as "miss:" and give the row a failing value (999 us, 9999 us or -1 degrees).
+
+## Layout
+
+The core is drawn by `layout/csa.tcl` from a device table and a row table: the kit's Magic
+generators draw the transistors and the two large MIMs, C_f and C_inj are drawn by hand, and a
+channel router joins the rows on metal 2 to 4. Every figure below is from Magic's extraction
+unless a note says otherwise.
+
+**Wiring far from its pins.** The first routing took every net that spans two channels to a
+metal 4 trunk at the right of the rows, so each track crossed the whole core, and G and SENSE
+carried about 45 fF each to VSS. Each trunk now takes a slot near its pins, and the tracks of a
+channel are packed from the left.
+
+**Gain lost beside C_f.** The first extraction gave 6.0 uV/e at SH against 9.3 uV/e on the
+schematic at tt. Taking the wiring capacitors out of the extracted netlist group by group
+showed that 0.6 fF from AMP to G and 0.55 fF from AMP to SENSE alone cost 22% of it: both add to
+C_f, the first 1.25 times over through C_c. AMP's trunk now stays 8.4 um from G's and SENSE's,
+since Magic couples metal 4 wires up to 8 um apart, C_f sits at the far end of the MIM row with a
+ground wire between the wires of its two plates, and the reset switch's contacts cover 30% of
+its width with its pins 1.6 um out. Its top plate has one minimum contact and its bottom plate
+the least margin, led out on a narrow strip, which took C_f's own wiring from 0.44 to 0.13 fF.
+
+**Tracks coupled across an empty row.** Magic coupled the G track of one channel to the AMP
+track of the next, 4.7 um away across a row that holds no metal 3 (0.27 fF). A supply track on
+metal 3 across the middle of each row stops it.
+
+**Bias lines kicked by the signal.** 1.8 fF from OUT to VPIF cost 7% of the gain, and 2 fF from
+AMP to VGF another 3.6%: a step on OUT moves the held fold-source gate, the fold current follows,
+and the loop cancels it through G, so charge stays on C_c. Each channel now orders its tracks in
+groups, held bias lines lowest since their many risers then cross no other track, then supplies,
+switching lines, signal lines and the quiet nets on top, with a ground track between groups
+that must not meet. Trunks of such pairs keep 4.9 um apart and avoid the other's tracks.
+
+**Gate straps beside drain straps.** The gate contacts first sat above the diffusion, under the
+drain strap, which gave G to FOLD 4 fF of Miller coupling in the input device. The gates now join
+below the diffusion beside the source strap, each gate rises beyond the source end, and the
+drain strap stands 0.7 um above the diffusion. G to FOLD is 3.1 fF.
+
+**Reset edges left on the held bias lines.** After RST fell, VCPF, VCNF and VNKF sat 3 to 7 mV
+off for good, against 0.3 to 1.4 mV on the schematic, because RSTB's trunk ran the height of the
+core beside them and over their tracks (1.4 fF to VCPF, 4.1 fF to VPIF). RSTB's trunk now stands
+beyond the rows' left edge, each bypass switch's gate contact sits beyond its source, away from
+the held node, and VSS reaches every channel so that a ground track is always at hand.
+
+**Start-up slowed by VGF's wiring.** The start-up bench settled in 146 us at tt on the extraction
+against 71 us on the schematic, and taking VGF's wiring capacitors out alone gave 75 us: VGF is
+charged by the 200 pA of its pseudo-resistor source. Joining the replicas' straps in the row, tying
+each diode's gate to its drain inside the cell and putting that source beside the replicas took
+VGF from 34 to 21 fF and the start-up to 133 us at tt and 138 us at ss. It still misses 100 us.
+
+**Loop bench on an extracted cell.** The loop bench moves C_f to its probe by the schematic's
+device name, which an extracted cell does not keep. `benches/csa_loop.sp` measures the whole
+capacitance from AMP to SENSE with G and SENSE held, cancels it with a negative copy, and puts a
+positive copy behind the probe. On the schematic it gives the loop bench's margin within 0.01 deg.
+
+**Where the drawn core stands.** The core is 72.7 by 144.9 um. At tt the extracted channel gives
+7.6 uV/e at SH against 9.3 uV/e on the schematic and an ENC of 77.3 e against 67.4 e, and at
+ff_070C_1v98 88.0 e, over the 80 e row. Nearly all of the rise comes from the wiring on G and
+SENSE: 25 and 19 fF to ground, of which C_c's bottom plate gives 11 fF and the input device's
+gate straps 8 fF, and the 0.4 fF from the two to AMP, which lowers the gain.
