@@ -1,6 +1,13 @@
 csa_loop bench: loop gain and phase margin of the drawn charge amplifier
 .include netlist/tulip_pixel.spice
 .include benches/fixture.spice
+
+* The blocks around the core, as schematics
+.include build/netlist/bias.spice
+.include build/netlist/shaper.spice
+.include build/netlist/tdac.spice
+.include build/netlist/disc.spice
+.include build/netlist/injsw.spice
 .option gmin=1e-15
 .param vdd=1.8
 
