@@ -27,7 +27,17 @@ Ileak sense 0 0.2p
 XCd out a sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 Rd a vbl 2.4meg
 
-* feedback capacitor copy with the probe in series at AMP, ahead of the follower
+* holds and drive that measure the capacitance from AMP to SENSE, idle at 1e-21 F
+Vholdsense sense sense_hold dc 0
+Choldsense sense_hold 0 1e-21
+Choldg xcsa.g 0 1e-21
+Vdrive drive 0 dc 0 ac 0
+Cdrive drive xcsa.amp 1e-21
+
+* loop break in the feedback capacitance, with the probe in series at AMP, ahead of the follower
+* A negative copy of the whole capacitance from AMP to SENSE cancels C_f and any wiring beside
+* it, as in an extracted cell, and a positive copy behind the probe closes the loop again.
+Ccancel xcsa.amp sense 1e-21
 Vprobe probe xcsa.amp dc 0 ac 0
 Iprobe 0 probe dc 0 ac 0
 Cfcopy probe sense 1e-21
@@ -42,9 +52,24 @@ let g_closed = v(xcsa.g)
 echo "closed loop: AMP = $&out_closed V, G = $&g_closed V"
 set out_closed = "$&out_closed"
 
-* move the feedback capacitor outside the cell
-let cf = @c.xcsa.xcf.c1[capacitance]
-alter @c.xcsa.xcf.c1[capacitance] = 1e-21
+* measure the capacitance from AMP to SENSE with G and SENSE held and AMP driven
+alter choldsense capacitance = 1
+alter choldg capacitance = 1
+alter cdrive capacitance = 1
+alter vdrive acmag = 1
+ac lin 1 1meg 1meg
+let cf = imag(i(vholdsense) / v(xcsa.amp)) / (2 * pi * 1e6)
+alter choldsense capacitance = 1e-21
+alter choldg capacitance = 1e-21
+alter cdrive capacitance = 1e-21
+alter vdrive acmag = 0
+if cf < 1e-15 | cf > 10e-15
+  echo "ERROR: the capacitance from AMP to SENSE reads $&cf F"
+  quit 1
+end
+
+* move it behind the probe
+alter ccancel capacitance = -$&cf
 alter cfcopy capacitance = $&cf
 echo "C_f = $&cf F moved to the probe"
 
