@@ -16,8 +16,8 @@ C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=VNK}
 C {devices/ipin.sym} -400 360 0 0 {name=p10 lab=VCP}
 C {devices/ipin.sym} -400 400 0 0 {name=p11 lab=VCN}
 C {devices/ipin.sym} -400 440 0 0 {name=p12 lab=VPF}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MIN
-W=47.88
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MIN
+W=35
 L=0.5
 nf=28
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -26,14 +26,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=FOLD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {input, 6 uA in weak inversion, gm about 135 uS, 24 um2 for 1/f noise} 40 40 0 0 0.2 0.2 {}
+T {input, 6 uA in weak inversion, low Vt for the kit's far lower 1/f noise, which keeps ENC under 80 e with the drawn core's wiring on G and SENSE} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 450 0 0 0 {name=MSRC
 W=14
 L=4
@@ -106,18 +106,18 @@ C {devices/lab_pin.sym} 1780 0 0 0 {name=l18 sig_type=std_logic lab=VNKF}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {output sink 1 uA, 4 VNK units} 1840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=CC model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=CC model=cap_mim_m3_1 W=40 L=12.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 230 0 1 {name=l23 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 0 290 0 1 {name=l24 sig_type=std_logic lab=SENSE}
-T {C_c 1 pF, sensor AC coupling inside the loop, large so the gate capacitance counts less in the noise} 40 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 450 260 0 0 {name=CF model=cap_mim_m3_1 W=1.1 L=1.1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 450 230 0 1 {name=l25 sig_type=std_logic lab=SENSE}
-C {devices/lab_pin.sym} 450 290 0 1 {name=l26 sig_type=std_logic lab=AMP}
-T {C_f 3.1 fF kit value, 51 uV per electron} 490 300 0 0 0.2 0.2 {}
+T {C_c 2 pF with CC2, sensor AC coupling inside the loop, large so the gate capacitance counts less in the noise} 40 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 260 0 0 {name=CF model=cap_mim_m3_1 W=1.05 L=1.05 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 450 230 0 1 {name=l25 sig_type=std_logic lab=AMP}
+C {devices/lab_pin.sym} 450 290 0 1 {name=l26 sig_type=std_logic lab=SENSE}
+T {C_f 2.9 fF kit value, 3.1 fF with the drawn core's wiring from AMP to G and SENSE, bottom plate on SENSE's plate} 490 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 260 0 0 {name=CINJ model=cap_mim_m3_1 W=1.45 L=1.45 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 230 0 1 {name=l27 sig_type=std_logic lab=SENSE}
-C {devices/lab_pin.sym} 900 290 0 1 {name=l28 sig_type=std_logic lab=INJN}
-T {C_inj 5.1 fF kit value} 940 300 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 900 230 0 1 {name=l27 sig_type=std_logic lab=INJN}
+C {devices/lab_pin.sym} 900 290 0 1 {name=l28 sig_type=std_logic lab=SENSE}
+T {C_inj 5.1 fF kit value, bottom plate on SENSE's plate} 940 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1350 260 0 0 {name=MF
 W=0.42
 L=1
@@ -208,8 +208,8 @@ C {devices/lab_pin.sym} 430 520 0 0 {name=l46 sig_type=std_logic lab=RSTB}
 C {devices/lab_pin.sym} 470 490 0 1 {name=l47 sig_type=std_logic lab=VSQ}
 C {devices/lab_pin.sym} 470 520 0 1 {name=l48 sig_type=std_logic lab=VSQ}
 T {reset switch, pulls SENSE to VSQ} 490 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 520 0 0 {name=MRIN
-W=1.71
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 520 0 0 {name=MRIN
+W=1.25
 L=0.5
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -218,14 +218,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 920 490 0 1 {name=l49 sig_type=std_logic lab=RFOLD}
 C {devices/lab_pin.sym} 880 520 0 0 {name=l50 sig_type=std_logic lab=RG}
 C {devices/lab_pin.sym} 920 550 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 520 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {input replica, one finger at the input current density} 940 560 0 0 0.2 0.2 {}
+T {input replica, one finger of the input device at its current density} 940 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1350 520 0 0 {name=MRSRC
 W=0.5
 L=4
@@ -624,10 +624,10 @@ model=pfet_01v8
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 470 1790 0 1 {name=lsfb1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 430 1820 0 0 {name=lsfb2 sig_type=std_logic lab=VPIF}
+C {devices/lab_pin.sym} 430 1820 0 0 {name=lsfb2 sig_type=std_logic lab=VPI}
 C {devices/lab_pin.sym} 470 1850 0 1 {name=lsfb3 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 470 1820 0 1 {name=lsfb4 sig_type=std_logic lab=VDD}
-T {follower source 1 uA, 4 fingers of the VPI unit} 490 1860 0 0 0.2 0.2 {}
+T {follower source 1 uA, 4 fingers of the VPI unit, on VPI so that steps on OUT stay off the held fold-source gate} 490 1860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2080 0 0 {name=MPRPI
 W=0.42
 L=10
@@ -898,3 +898,43 @@ C {devices/lab_pin.sym} 880 3120 0 0 {name=mcsq2 sig_type=std_logic lab=VSQ}
 C {devices/lab_pin.sym} 920 3150 0 1 {name=mcsq3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 3120 0 1 {name=mcsq4 sig_type=std_logic lab=VSS}
 T {VSQ hold, about 0.2 pF} 940 3160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 0 3380 0 0 {name=CC2 model=cap_mim_m3_2 W=39.4 L=11.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 3350 0 1 {name=lcc1 sig_type=std_logic lab=SENSE}
+C {devices/lab_pin.sym} 0 3410 0 1 {name=lcc2 sig_type=std_logic lab=G}
+T {other half of C_c, the metal 4 MIM stacked on CC, so G lies between two plates of SENSE} 40 3420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 450 3380 0 0 {name=MSGF
+W=0.42
+L=2
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 470 3410 0 1 {name=lsg1 sig_type=std_logic lab=BYGF}
+C {devices/lab_pin.sym} 430 3380 0 0 {name=lsg2 sig_type=std_logic lab=VPF}
+C {devices/lab_pin.sym} 470 3350 0 1 {name=lsg3 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 470 3380 0 1 {name=lsg4 sig_type=std_logic lab=VDD}
+T {start-up source for VGF while RST is high, about ten times the current of MPF1 and MPF2} 490 3420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 3380 0 0 {name=MBYGF
+W=0.42
+L=1
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 920 3410 0 1 {name=lby1 sig_type=std_logic lab=VGF}
+C {devices/lab_pin.sym} 880 3380 0 0 {name=lby2 sig_type=std_logic lab=RSTB}
+C {devices/lab_pin.sym} 920 3350 0 1 {name=lby3 sig_type=std_logic lab=BYGF}
+C {devices/lab_pin.sym} 920 3380 0 1 {name=lby4 sig_type=std_logic lab=VDD}
+T {its switch, on VGF so that no node floats after reset, long for little leakage into VGF} 940 3420 0 0 0.2 0.2 {}
