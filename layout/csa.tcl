@@ -5,29 +5,32 @@ drc off
 
 # Devices, one diffusion island each
 # w is the width of one finger. A stack is a series string on one diffusion, its inner
-# nodes named from the option. Dummies are end fingers shorted to their outer column.
+# nodes named from the option. Dummies are end fingers shorted to their outer column. The pins
+# of the nets named by plate get wires of their own down to the capacitor plate, and those
+# named by down go to the channel below their row instead of the one above.
 # The reset switches' contacts cover 30% of their width and their pins stand well apart, which
-# cuts the coupling between AMP, G, SENSE and the reset lines. The MOS capacitors are folded
-# into fingers of the schematic's length whose widths add up to its width.
+# cuts the coupling between AMP, G, SENSE and the reset lines, and the input device's cover 25%,
+# which cuts its wiring from G to FOLD and VSS. The MOS capacitors are folded into fingers of
+# the schematic's length whose widths add up to its width.
 set devices {
-    MIN_L   nfet_01v8      1.71 0.5  14 FOLD  G     VSS   {dummies 1}
-    MRIN    nfet_01v8      1.71 0.5  1  RFOLD RG    VSS   {dummies 1}
-    MIN_R   nfet_01v8      1.71 0.5  14 FOLD  G     VSS   {dummies 1}
+    MIN_L   nfet_01v8_lvt  1.25 0.5  14 FOLD  G     VSS   {dummies 1 diffcov 25 plate G}
+    MRIN    nfet_01v8_lvt  1.25 0.5  1  RFOLD RG    VSS   {dummies 1}
+    MIN_R   nfet_01v8_lvt  1.25 0.5  14 FOLD  G     VSS   {dummies 1 diffcov 25 plate G}
     DMF_L   nfet_01v8      0.42 1    1  VSS   VSS   VSS   {}
     MFR1    nfet_01v8      0.42 1    1  VGF   VGF   RG    {}
     MFR2    nfet_01v8      0.42 1    1  VGF   VGF   RG    {}
     MFR3    nfet_01v8      0.42 1    1  VGF   VGF   RG    {}
     MFR4    nfet_01v8      0.42 1    1  VGF   VGF   RG    {}
     MFR5    nfet_01v8      0.42 1    1  VGF   VGF   RG    {}
-    MF      nfet_01v8      0.42 1    1  AMP   VGF   G     {}
+    MF      nfet_01v8      0.42 1    1  AMP   VGF   G     {plate G}
     MFR6    nfet_01v8      0.42 1    1  VGF   VGF   RG    {}
     MFR7    nfet_01v8      0.42 1    1  VGF   VGF   RG    {}
     MFR8    nfet_01v8      0.42 1    1  VGF   VGF   RG    {}
     MFR9    nfet_01v8      0.42 1    1  VGF   VGF   RG    {}
     MFR10   nfet_01v8      0.42 1    1  VGF   VGF   RG    {}
     DMF_R   nfet_01v8      0.42 1    1  VSS   VSS   VSS   {}
-    MRST    nfet_01v8      0.84 0.15 1  AMP   RST   G     {diffcov 30 reach 1.6 gate drain gap 1.6}
-    MRSTD   nfet_01v8      0.42 0.15 1  G     RSTB  G     {diffcov 30 gap 2.4}
+    MRST    nfet_01v8      0.84 0.15 1  AMP   RST   G     {diffcov 30 reach 1.6 gate drain gap 1.6 plate G}
+    MRSTD   nfet_01v8      0.42 0.15 1  G     RSTB  G     {diffcov 30 gap 2.4 plate G}
     MCN     nfet_01v8      2    0.5  1  AMP   VCNF  NSINK {}
     MSNK    nfet_01v8      0.5  4    4  NSINK VNKF  VSS   {}
     MRSNK   nfet_01v8      0.5  4    7  RG    VNKF  VSS   {stack RS}
@@ -40,10 +43,12 @@ set devices {
     MCP     pfet_01v8      2    0.5  1  AMP   VCPF  FOLD  {}
     MRSRC   pfet_01v8      0.5  4    1  RFOLD VPIF  VDD   {}
     MRCP    pfet_01v8      0.42 3    1  RG    VCPF  RFOLD {}
-    MSB     pfet_01v8      0.42 2    1  SENSE SENSE VSQ   {}
-    MSRS    pfet_01v8      0.42 0.35 1  SENSE RSTB  VSQ   {gap 2.4}
-    MPF     pfet_01v8      0.42 10   2  VGF   VPF   VDD   {stack PFM}
-    MSFB    pfet_01v8      0.5  4    4  OUT   VPIF  VDD   {}
+    MSB     pfet_01v8      0.42 2    1  SENSE SENSE VSQ   {plate SENSE}
+    MSRS    pfet_01v8      0.42 0.35 1  SENSE RSTB  VSQ   {gap 2.4 plate SENSE}
+    MPF     pfet_01v8      0.42 10   2  VGF   VPF   VDD   {stack PFM down VGF}
+    MSGF    pfet_01v8      0.42 2    1  BYGF  VPF   VDD   {}
+    MBYGF   pfet_01v8      0.42 1    1  VGF   RSTB  BYGF  {down VGF}
+    MSFB    pfet_01v8      0.5  4    4  OUT   VPI   VDD   {}
     MCFPI   pfet_01v8      10   20   2  VDD   VPIF  VDD   {}
     MCFCP   nfet_01v8      5    5    1  VSS   VCPF  VSS   {}
     MCSQ    nfet_01v8      5    5    1  VSS   VSQ   VSS   {}
@@ -60,30 +65,38 @@ set devices {
     MBYCN   pfet_01v8_lvt  0.42 0.35 1  VCNF  RSTB  VCN   {}
 }
 
-# MIM capacitors: name, top plate, bottom plate, side in um, drawn by hand or by the kit
-# C_f and C_inj are under the generator's 2 um minimum, which it would clamp without a word.
+# MIM capacitors on SENSE, which share one bottom plate: name, top plate, width and length in um
+# C_c is two capacitors stacked on one footprint, the metal 3 one with G on top and the metal 4
+# one on G's plate with SENSE on top, so that G lies between two plates of SENSE and SENSE's own
+# plate to the substrate is half as large. C_f and C_inj are under the kit generator's 2 um
+# minimum, which it would clamp without a word, so the plate is drawn by hand.
+set plate {
+    CC    G      40    12.8
+    CC2   SENSE  39.4  11.5
+    CINJ  INJN   1.45  1.45
+    CF    AMP    1.05  1.05
+}
+
+# Other MIM capacitors, drawn by the kit: name, top plate, bottom plate, side in um
 set capacitors {
-    CC    G      SENSE 22.2 kit
-    CINJ  SENSE  INJN  1.45 hand
-    CRG   RG     VSS   7    kit
-    CF    SENSE  AMP   1.1  hand
+    CRG   RG     VSS   7
 }
 
 # Rows from the bottom up, each a list of wells with the islands in them
-# The input pair sits next to the MIM row, so G stays short, with the reset switches at the
-# ends of its row, and the source of the replica's gate current sits just above the replicas,
-# since every fF on VGF slows the start-up.
+# The input row stands on the plate, with the sensor's bias and reset over its left end, and
+# the source of the replica's gate current sits just above the replicas, since every fF on VGF
+# slows the start-up. The follower's current source sits in the sink row, away from the held
+# fold-source gate VPIF, which a step on OUT would move.
 set rows {
-    {VSS {MRSTD MIN_L MRIN MIN_R MRST}}
+    {VSQ {MSRS MSB} VSS {MRSTD MIN_L MRIN MIN_R MRST}}
     {VSS {DMF_L MFR1 MFR2 MFR3 MFR4 MFR5 MF MFR6 MFR7 MFR8 MFR9 MFR10 DMF_R}}
-    {VDD {MPF} VSQ {MSRS MSB MSQ} FOLD {MCP} OUT {MSF} RFOLD {MRCP}}
-    {VSS {MCFNK MSNK MCN MCSQ}}
+    {VDD {MPF MSGF MBYGF} VSQ {MSQ} FOLD {MCP} OUT {MSF} RFOLD {MRCP}}
+    {VSS {MCFNK MSNK MCN MCSQ} VDD {MSFB}}
     {VCN {MBYCN MPRCN} VDD {MSRC_1}}
     {VDD {MSRC_2 MRSRC MSQC}}
     {VDD {MSRC_3}}
     {VDD {MSRC_4}}
     {VSS {MRSNK MCFCN MCFCP}}
-    {VDD {MSFB}}
     {VDD {MCFPI}}
     {VPI {MPRPI MBYPI} VNK {MPRNK MBYNK} VCP {MPRCP MBYCP}}
 }
@@ -315,73 +328,82 @@ proc island {name model w l nf drain gate source options} {
     set right [expr {max($last + $reach + 0.2, $cx1 + 0.4, $xg + 0.2)}]
     set ::cell($name) [dict create name $cell model $model pins $pins \
         box [list $left $ys0 $right $ytop] source $source strap [list $sx0 $sx1] \
-        diffusion [list $dy0 $dy1] straps $straps]
+        diffusion [list $dy0 $dy1] straps $straps options $options]
 }
 
 # A MIM capacitor in a cell of its own; the bottom plate is taken up to metal 4 on the right
-proc mim {name top bottom side how} {
+proc mim {name top bottom side} {
     set cell csa_[string tolower $name]
     load $cell
     box values 0 0 0 0
-    set half [expr {$side / 2.0}]
-    if {$how eq "kit"} {
-        sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-            [list w $side l $side]]
-        lassign [extent mimcap] mx0 my0 mx1 my1
-        lassign [extent m4 [list [+ $mx1 0.1] -500 500 500]] bx0 by0 bx1 by1
-        set xb [expr {($bx0 + $bx1) / 2}]
-        set yb [- $by1 0.3]
-    } else {
-        # Plate with one minimum contact in its middle and the bottom plate at its least margin,
-        # led out low on a narrow strip, which keeps the coupling past C_f small
-        lassign [list -$half -$half $half $half] mx0 my0 mx1 my1
-        rect mimcap $mx0 $my0 $mx1 $my1
-        rect mimcc -0.16 -0.16 0.16 0.16
-        rect m4 -0.165 -0.165 0.165 0.165
-        set xb [+ $mx1 2.0]
-        set yb [+ $my0 0.06]
-        rect m3 [- $mx0 0.14] [- $my0 0.14] [+ $mx1 0.14] [+ $my1 0.14]
-        rect m3 $mx1 [- $my0 0.14] [+ $xb 0.26] [+ $my0 0.26]
-        rect via3 [- $xb 0.16] [- $yb 0.16] [+ $xb 0.16] [+ $yb 0.16]
-        rect m4 [- $xb 0.165] [- $yb 0.165] [+ $xb 0.165] [+ $yb 0.165]
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+        [list w $side l $side]]
+    lassign [extent mimcap] mx0 my0 mx1 my1
+    lassign [extent m4 [list [+ $mx1 0.1] -500 500 500]] bx0 by0 bx1 by1
+    set xb [expr {($bx0 + $bx1) / 2}]
+    set yb [- $by1 0.3]
+    set pins [list [list $top [expr {($mx0 + $mx1) / 2}] [- $my1 0.5]] [list $bottom $xb $yb]]
+    set ::cell($name) [dict create name $cell box [extent m3] pins $pins]
+}
+
+# The plate on SENSE: C_c's two capacitors, then the small ones in a row along the top edge,
+# each with one contact and a pin above it
+# G lands on a strip of its metal 4 plate above the upper capacitor, and the upper top plate
+# is led out on metal 5 to a via stack down to the plate at its top left corner. A strip of
+# the plate reaches left to the sensor's devices, whose wires land on it through via2, which
+# must keep off the capacitors.
+proc plate {table tab start landings} {
+    load csa_plate
+    box values 0 0 0 0
+    lassign $table - - w l - - w2 l2
+    set m [expr {($w - $w2) / 2}]
+    rect mimcap 0 0 $w $l
+    rect m4 [- $m 0.14] [- $m 0.14] [expr {$m + $w2 + 0.14}] [- $l 0.15]
+    foreach xg $landings {
+        rect mimcc [- $xg 0.16] [- $l 0.56] [+ $xg 0.16] [- $l 0.24]
+        rect m4 [- $xg 0.25] [- $l 0.65] [+ $xg 0.25] [- $l 0.15]
     }
-    set box [extent m3]
-    set pins [list [list $top [expr {($mx0 + $mx1) / 2}] [expr {$how eq "kit" ? $my1 - 0.5 : 0}]] [list $bottom $xb $yb]]
-    # A ground wire rises between the two plates' wires of a small capacitor, whose coupling
-    # would add to its value
-    if {$how eq "hand"} { lappend pins [list VSS [+ $mx1 1.0] [- $my1 0.3]] }
-    set ::cell($name) [dict create name $cell box $box pins $pins]
+    rect mimcap2 $m $m [+ $m $w2] [+ $m $l2]
+    rect mim2cc [+ $m 0.12] [+ $m 0.12] [+ $m 1.3] [expr {$m + $l2 - 0.12}]
+    rect m5 $m $m [+ $m 1.6] [expr {$m + $l2}]
+    rect m5 -3.1 [- $l 1.7] [+ $m 1.6] [- $l 0.1]
+    rect m4 -3.0 [- $l 1.6] -1.3 [- $l 0.2]
+    rect via4 -2.85 [- $l 1.5] -1.45 [- $l 0.3]
+    rect via3 -2.31 [- $l 1.06] -1.99 [- $l 0.74]
+    rect m3 -0.14 -0.14 [+ $w 0.14] [+ $l 0.14]
+    rect m3 [expr {min($tab, -3.2)}] [- $l 1.8] 0 [+ $l 0.14]
+    set x [expr {max($start, $w + 2.0)}]
+    rect m3 [- $w 0.1] [- $l 1.59] $x [+ $l 0.14]
+    set pins {}
+    foreach {name net cw cl} [lrange $table 8 end] {
+        set y0 [- $l $cl]
+        rect mimcap $x $y0 [+ $x $cw] $l
+        set xc [+ $x [/ $cw 2]]
+        set yc [expr {$l - $cl / 2.0}]
+        rect mimcc [- $xc 0.16] [- $yc 0.16] [+ $xc 0.16] [+ $yc 0.16]
+        rect m4 [- $xc 0.165] [- $yc 0.165] [+ $xc 0.165] [+ $yc 0.165]
+        rect m3 [- $x 2.1] [- $y0 0.14] [expr {$x + $cw + 0.14}] [+ $l 0.14]
+        lappend pins [list $net $xc $yc]
+        set x [expr {$x + $cw + 2.0}]
+    }
+    set ::cell(PLATE) [dict create name csa_plate box [extent m3] pins $pins top $l]
 }
 
 # Build the cells
 foreach {name model w l nf drain gate source options} $devices {
     island $name $model $w $l $nf $drain $gate $source $options
 }
-foreach {name top bottom side how} $capacitors {
-    mim $name $top $bottom $side $how
+foreach {name top bottom side} $capacitors {
+    mim $name $top $bottom $side
 }
 
 # Lay out the rows along x; every pin keeps its channel, with y taken from the row's base
-# Channel -1 runs above the MIM row, channel k above row k.
+# Channel -1 runs above the MIM row, channel k above row k. A pin that its island sends down
+# goes to the channel below its row, and one sent to the plate gets a wire of its own.
 set placed {}
 set pins {}
-# Each MIM's top is level with the tallest one's, which keeps the wires up to the channel short.
-set mimtop [tcl::mathfunc::max {*}[lmap {name top bottom side how} $capacitors {
-    lassign [dict get $cell($name) box] x0 y0 x1 y1; - $y1 $y0}]]
-set x $margin
-foreach {name top bottom side how} $capacitors {
-    lassign [dict get $cell($name) box] x0 y0 x1 y1
-    set dx [- $x $x0]
-    set dy [- $mimtop $y1]
-    lappend placed [list $name -1 $dx $dy]
-    foreach pin [dict get $cell($name) pins] {
-        lassign $pin net px py
-        lappend pins [list -1 $net [+ $px $dx] [+ $py $dy] drop]
-    }
-    set x [expr {$x + $x1 - $x0 + $mim_gap}]
-}
-set right [- $x $mim_gap]
-
+set platepins {}
+set right 0
 set index 0
 set rails {}
 set bridges {}
@@ -414,10 +436,15 @@ foreach row $rows {
                 lappend here $strap
             }
             set before $here
+            set options [dict get $cell($name) options]
             foreach pin [dict get $cell($name) pins] {
                 lassign $pin net px py
                 if {[lsearch -exact $joined [list $net $py]] >= 0} continue
-                if {$net eq $well && $net eq [dict get $cell($name) source] && $py + $dy < 0.52 + 0.3} {
+                if {[dict exists $options plate] && $net in [dict get $options plate]} {
+                    lappend platepins [list $index $net [+ $px $dx] [+ $py $dy]]
+                } elseif {[dict exists $options down] && $net in [dict get $options down]} {
+                    lappend pins [list [- $index 1] $net [+ $px $dx] [+ $py $dy] down]
+                } elseif {$net eq $well && $net eq [dict get $cell($name) source] && $py + $dy < 0.52 + 0.3} {
                     # A source on the well's own net joins the rail
                     lassign [dict get $cell($name) strap] sx0 sx1
                     lappend rails [list $index tie [+ $sx0 $dx] [+ $sx1 $dx]]
@@ -436,6 +463,40 @@ foreach row $rows {
     incr index
 }
 set rowcount $index
+
+# The MIM row: the plate with C_c under every pin of G and its strip under every pin of SENSE,
+# then the kit's capacitors, each top edge level with the tallest one's
+proc xs {list net} { return [lmap pin [lsearch -all -inline -index 1 $list $net] {lindex $pin 2}] }
+set gx [lsort -real [xs $platepins G]]
+set sx [lsort -real [xs $platepins SENSE]]
+set capwidth [lindex $plate 2]
+set xc [expr {([lindex $gx 0] + [lindex $gx end] - $capwidth) / 2}]
+if {[lindex $gx 0] < $xc + 0.6 || [lindex $gx end] > $xc + $capwidth - 0.6 || [lindex $sx end] > $xc - 0.45} {
+    error "C_c's top plate is too narrow for the pins of G and SENSE"
+}
+set row0 0
+foreach item [lsearch -all -inline -index 1 -integer $placed 0] {
+    lassign $item name - dx
+    set row0 [expr {max($row0, $dx + [lindex [dict get $cell($name) box] 2])}]
+}
+plate $plate [expr {[lindex $sx 0] - 0.45 - $xc}] [expr {$row0 + 1.2 - $xc}] [lmap x $gx {- $x $xc}]
+set mimtop [tcl::mathfunc::max {*}[lmap name [concat PLATE [lmap {name top bottom side} $capacitors {set name}]] {
+    lassign [dict get $cell($name) box] x0 y0 x1 y1; - $y1 $y0}]]
+set x $xc
+foreach name [concat PLATE [lmap {name top bottom side} $capacitors {set name}]] {
+    lassign [dict get $cell($name) box] x0 y0 x1 y1
+    set dx [expr {$name eq "PLATE" ? $xc : $x - $x0}]
+    set dy [- $mimtop $y1]
+    if {$name eq "PLATE"} { set platey $dy }
+    lappend placed [list $name -1 $dx $dy]
+    foreach pin [dict get $cell($name) pins] {
+        lassign $pin net px py
+        lappend pins [list [expr {$px + $dx > $row0 + 0.8 ? 0 : -1}] $net [+ $px $dx] [+ $py $dy] drop]
+    }
+    set x [expr {$dx + $x1 + $mim_gap}]
+}
+set right [expr {max($right, $x - $mim_gap)}]
+
 
 # Nets on more than one channel get a trunk on metal 4
 set spread {}
@@ -461,13 +522,22 @@ set slots [expr {int(($right - $margin) / $trunk_pitch) + 12}]
 set outside 8
 proc slot_x {k} { return [expr {$::margin + 0.5 + $k * $::trunk_pitch}] }
 set taken {}
+set placed_trunks {}
 foreach pin $pins {
     lassign $pin channel net x y kind
     if {$kind eq "drop"} {
-        for {set j 0} {$j < $slots} {incr j} {
-            if {abs([slot_x $j] - $x) < $trunk_width + 0.3} { dict lappend taken $j [list -1 -1] }
+        for {set j -$outside} {$j < $slots} {incr j} {
+            if {abs([slot_x $j] - $x) < $trunk_width + 0.3} { dict lappend taken $j [list -1 $channel] }
         }
     }
+}
+# The plate's wires of G and SENSE take their slots down to the MIM row, and count as quiet trunks
+foreach pin $platepins {
+    lassign $pin row net x
+    for {set j -$outside} {$j < $slots} {incr j} {
+        if {abs([slot_x $j] - $x) < $trunk_width + 0.3} { dict lappend taken $j [list -1 [- $row 1]] }
+    }
+    lappend placed_trunks [list $net [expr {($x - $margin - 0.5) / $trunk_pitch}] -1 [- $row 1]]
 }
 proc free {k lo hi} {
     if {$k < -$::outside || $k >= $::slots} { return 0 }
@@ -479,8 +549,8 @@ proc free {k lo hi} {
     return 1
 }
 proc too_near {net k lo hi} {
-    dict for {other place} $::placed_trunks {
-        lassign $place j a b
+    foreach place $::placed_trunks {
+        lassign $place other j a b
         set need [expr {$net in $::quiet || $other in $::quiet ? $::far : $::apart}]
         if {[list $net $other] in $::pairs && abs($j - $k) < $need && $lo <= $b && $a <= $hi} { return 1 }
     }
@@ -517,7 +587,6 @@ foreach kind {quiet loud bias neutral switching} {
     }
 }
 set trunk {}
-set placed_trunks {}
 foreach net $order {
     lassign [dict get $trunks $net] lo hi
     # Aim at the MIM terminals where there are some, since those tracks pass over C_c
@@ -544,7 +613,7 @@ foreach net $order {
     if {$best eq ""} { error "no slot is left for the trunk of $net" }
     set k [lindex $best 0]
     for {set j [- $k $wide]} {$j <= $k + $wide} {incr j} { dict lappend taken $j [list $lo $hi] }
-    dict set placed_trunks $net [list $k $lo $hi]
+    lappend placed_trunks [list $net $k $lo $hi]
     dict set trunk $net [slot_x $k]
 }
 
@@ -594,6 +663,10 @@ for {set c -1} {$c < $rowcount} {incr c} {
         dict set groups [class $net] $net $span
     }
     set present [lmap group {bias neutral switching loud quiet} {expr {[dict size [dict get $groups $group]] ? $group : [continue]}}]
+    if {![llength $present]} {
+        lappend channels [list $c {} $spans]
+        continue
+    }
     set guards {}
     set since [lindex $present 0]
     foreach above [lrange $present 1 end] {
@@ -732,16 +805,42 @@ foreach channel $channels {
         lassign $pin c net px py kind
         set ys [dict get $landing $c,$net]
         set yt [tcl::mathfunc::max {*}$ys]
-        set py [+ $py [dict get $base [expr {$kind eq "drop" ? -1 : $c}]]]
+        set py [+ $py [dict get $base [expr {$kind eq "drop" ? -1 : ($kind eq "down" ? $c + 1 : $c)}]]]
         if {$kind eq "drop"} {
             rect m4 [- $px [/ $trunk_width 2]] $py [+ $px [/ $trunk_width 2]] [+ $yt 0.17]
             foreach y $ys { via3 $px $y }
+        } elseif {$kind eq "down"} {
+            rect m2 [- $px [/ $riser_width 2]] [- [tcl::mathfunc::min {*}$ys] 0.19] [+ $px [/ $riser_width 2]] $py
+            foreach y $ys { via2 $px $y }
         } else {
             rect m2 [- $px [/ $riser_width 2]] $py [+ $px [/ $riser_width 2]] [+ $yt 0.19]
             foreach y $ys { via2 $px $y }
         }
     }
 }
+
+# Wires to the plate: G on metal 4 onto C_c's top plate, SENSE on metal 2 onto the strip
+foreach pin $platepins {
+    lassign $pin row net px py
+    set py [+ $py [dict get $base $row]]
+    set yc [+ $platey [lindex $plate 3]]
+    if {$net eq "G"} {
+        via2 $px $py
+        via3 $px $py
+        rect m3 [- $px 0.4] [- $py 0.165] [+ $px 0.4] [+ $py 0.165]
+        rect m4 [- $px [/ $trunk_width 2]] [- $yc 0.5] [+ $px [/ $trunk_width 2]] [+ $py 0.165]
+    } else {
+        rect m2 [- $px [/ $riser_width 2]] [- $yc 0.55] [+ $px [/ $riser_width 2]] $py
+        via2 $px [- $yc 0.36]
+    }
+}
+
+# SENSE's label on the strip
+set ys [- [+ $platey [lindex $plate 3]] 0.36]
+set xl [tcl::mathfunc::min {*}[xs $platepins SENSE]]
+rect m3 [- $xl 0.3] [- $ys 0.165] [+ $xl 0.3] [+ $ys 0.165]
+at [- $xl 0.1] [- $ys 0.1] [+ $xl 0.1] [+ $ys 0.1]
+label SENSE c m3
 
 # Trunks on metal 4, each with its net's label
 dict for {net xt} $trunk {

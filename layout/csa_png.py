@@ -20,12 +20,12 @@ view.set_config("text-visible", "true")
 
 # Leave out the implant and marker layers, which hide the devices
 shown = {"nwell", "diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2", "via2",
-         "met3", "capm", "via3", "met4"}
+         "met3", "capm", "via3", "met4", "via4", "met5"}
 for layer in view.each_layer():
     name = layer.name.split(".")[0].split(" ")[0].lower() if layer.name else ""
     layer.visible = any(name.startswith(word) for word in shown) and "." not in layer.name.replace(".drawing", "")
 
 # Write the picture
 view.zoom_fit()
-view.save_image(png, 440, 1120)
+view.save_image(png, 620, 900)
 print(f"wrote {png}")
