@@ -347,7 +347,8 @@ proc mim {name top bottom side} {
 }
 
 # The plate on SENSE: C_c's two capacitors, then the small ones in a row along the top edge,
-# each with one contact and a pin above it
+# each with one contact and a pin above it, and a ground wire beside each pin, since a step on
+# INJN that reaches AMP directly is read as part of C_inj
 # G lands on a strip of its metal 4 plate above the upper capacitor, and the upper top plate
 # is led out on metal 5 to a via stack down to the plate at its top left corner. A strip of
 # the plate reaches left to the sensor's devices, whose wires land on it through via2, which
@@ -385,6 +386,7 @@ proc plate {table tab start landings} {
         rect m3 [- $x 2.1] [- $y0 0.14] [expr {$x + $cw + 0.14}] [+ $l 0.14]
         lappend pins [list $net $xc $yc]
         set x [expr {$x + $cw + 2.0}]
+        lappend pins [list VSS [- $x 1.0] [+ $l 0.6]]
     }
     set ::cell(PLATE) [dict create name csa_plate box [extent m3] pins $pins top $l]
 }
