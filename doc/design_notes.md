@@ -308,10 +308,11 @@ of the three designs achieved that while keeping the shot noise at 2qI.
 
 ## Layout
 
-The core is drawn by `layout/csa.tcl` from a device table and a row table: the kit's Magic
-generators draw the transistors and the two large MIMs, C_f and C_inj are drawn by hand, and a
-channel router joins the rows on metal 2 to 4. Every figure below is from Magic's extraction
-unless a note says otherwise.
+The core is drawn by `layout/csa.tcl` from a device table, a row table and a plate table. The
+kit's Magic generators draw the transistors and CRG. C_c, C_inj and C_f are drawn by hand on one
+bottom plate on SENSE, and a channel router joins the rows on metal 2 to 4. G and SENSE take no
+channel, since each of their pins has a wire of its own down to the plate. Every figure below is from
+Magic's extraction unless a note says otherwise.
 
 **Wiring far from its pins.** The first routing took every net that spans two channels to a
 metal 4 trunk at the right of the rows, so each track crossed the whole core, and G and SENSE
@@ -353,15 +354,84 @@ the held node, and VSS reaches every channel so that a ground track is always at
 against 71 us on the schematic, and taking VGF's wiring capacitors out alone gave 75 us: VGF is
 charged by the 200 pA of its pseudo-resistor source. Joining the replicas' straps in the row, tying
 each diode's gate to its drain inside the cell and putting that source beside the replicas took
-VGF from 34 to 21 fF and the start-up to 133 us at tt and 138 us at ss. It still misses 100 us.
+VGF from 34 to 21 fF and the start-up to 133 us at tt and 138 us at ss, still over 100 us. A
+start-up source now charges VGF at about ten times the current of MPF1 and MPF2 while RST is
+high (MSGF on VPF, switched by MBYGF on RSTB), and VGF then comes down to its level within about
+20 us of the release. The start-up takes 64 us at tt and 61 us at ss.
 
-**Loop bench on an extracted cell.** The loop bench moves C_f to its probe by the schematic's
-device name, which an extracted cell does not keep. `benches/csa_loop.sp` measures the whole
-capacitance from AMP to SENSE with G and SENSE held, cancels it with a negative copy, and puts a
-positive copy behind the probe. On the schematic it gives the loop bench's margin within 0.01 deg.
+**Loop bench on an extracted cell.** The loop bench moved C_f to its probe by the schematic's
+device name, which an extracted cell does not keep. The loop benches now measure the whole
+capacitance from AMP to SENSE with G and SENSE held, cancel it with a negative copy, and put a
+positive copy behind the probe. On the schematic before the changes below, `benches/loop.sp`
+gives 66.23 deg at tt against 66.30 deg with the old method.
 
-**Where the drawn core stands.** The core is 72.7 by 144.9 um. At tt the extracted channel gives
-7.6 uV/e at SH against 9.3 uV/e on the schematic and an ENC of 77.3 e against 67.4 e, and at
-ff_070C_1v98 88.0 e, over the 80 e row. Nearly all of the rise comes from the wiring on G and
-SENSE: 25 and 19 fF to ground, of which C_c's bottom plate gives 11 fF and the input device's
-gate straps 8 fF, and the 0.4 fF from the two to AMP, which lowers the gain.
+**G and SENSE on the router's tracks.** With C_c, C_inj and C_f as separate MIMs at the foot of
+the core, G and SENSE ran on tracks up to 38 um long in the channels beside the input row and
+the replica row, with ground tracks beside them, and carried 25 and 19 fF to ground, which gave
+88 e at ff_070C_1v98. C_inj and C_f now stand on an extension of C_c's bottom plate, so SENSE
+needs no wire between the three, and C_c's top plate lies under the whole input row, so every
+pin of G drops straight onto it on metal 4. The MIM pins beyond the input row's end go up to the
+channel above it, so no channel is left between the plate and the row. G and SENSE came to 15
+and 17 fF.
+
+**A metal 4 plate over C_c.** Covering C_c's top plate with metal 4 for the landings gave G 3.8
+fF to the substrate in Magic's extraction, from the plate's edges. The top plate is now contacted
+only under each landing.
+
+**C_c stacked.** C_c is now 2 pF in two stacked MIMs, the second on metal 4 over the first, with
+G between two plates of SENSE. SENSE's plate to the substrate is half the size for the same
+value. The second MIM's bottom plate is G's metal 4 again, and Magic gives its edges 3.4 fF to
+the substrate, of which a margin of SENSE's plate 1.2 um wide all round took only 0.3 fF, so
+the stack gained only 0.2 e over one layer of 1.5 pF.
+
+**Steps on OUT on the held fold-source gate.** After the plate, 1.8 fF from OUT to VPIF, through
+the follower source's own gate and its wiring beside the 20 um VPIF hold capacitor, still cost
+3% of the gain and 0.8 e. The follower source MSFB now takes VPI, whose bias cell holds it at
+low impedance, and sits in the sink row, away from every VPIF device.
+
+**A floating node in the start-up source.** The first start-up source for VGF had its switch on
+VDD and the VPF device on VGF. After reset the node between them floats, and .noise gave it so
+much noise that 0.008 fF from it to AMP cost 0.9 e at ff, while on the schematic it gave 0.8 e
+less than a circuit without the source. The switch now sits on VGF and the VPF device on VDD,
+which holds the node at VDD, and the schematic's ENC matches that of a circuit without the
+source within 0.1 e.
+
+**SENSE beside the VSQ rail.** Turning the sensor bias diode and reset switch round, so that
+SENSE leaves them at the bottom, put SENSE's strap beside the VSQ tap rail and raised SENSE to
+VSQ from 1.35 to 2.04 fF. Leading SENSE out beyond the n-well's edge on a longer strap raised it
+to 1.69 fF and lengthened the strip of the plate. Both were taken back. VSQ carries the
+follower's noise, so each fF from SENSE to VSQ costs about 0.3 e at ff.
+
+**ENC still over 78 e with the wiring cut.** With the plate, the stack, the follower source on VPI
+and C_f sized for 3.1 fF, the extraction gave 79.4 e at ff_070C_1v98. About 29 fF from G and
+SENSE to ground remain, 7 fF of it in the input device's gate fingers, 3.6 fF at the edges of
+C_c's metal 4 and 14 fF under SENSE's plate, and each fF costs about 0.15 e. The input device's
+1/f noise was 70% of its share at ff. The input device and its replica are now nfet_01v8_lvt,
+whose 1/f noise in the kit's models is about 15 times lower at the shaping frequencies, and W is
+35 um in 28 fingers (1.25 um each, the replica one of them). The extraction then gives 48, 48 and
+59 e at tt, ss and ff.
+
+**A C_inj calibration that needs a well-posed operating point.** On the extraction at
+ss_000C_1v62, the pulse and hits_tt benches read C_inj as 7.80 fF from their two AC runs at
+1 MHz, while the MIM is 6.41 fF at this corner and the same decks read 6.65 fF with gmin at
+1e-12 or with both runs at INJ high. ngspice's dynamic gmin stepping fails on the INJ-low
+operating point there, and taking a few wiring capacitors on INJN, RG or VGF out of the netlist
+moves the reading anywhere from 5.7 to 6.6 fF. The current into SENSE during the 830 e return
+is about 6.5 pA, but hits_tt prints 7.7 pA against the 6.9 pA row. Both benches are unchanged.
+
+**Where the drawn core stands.** The core is 83.2 by 120.9 um (10 062 um2). Drawn at the
+sizes above, its extraction gives these figures in the channel, against the schematic before
+the changes of this section:
+
+| Figure | tt_027C_1v80 | ss_000C_1v62 | ff_070C_1v98 | Schematic before (tt, ss, ff) |
+|---|---|---|---|---|
+| enc, ENC (e) | 48.2 | 48.0 | 59.2 | 67.5, 69.5, 77.5 |
+| pm, loop margin (deg) | 78.3 | 78.1 | 79.5 | 66.3, 77.2, 63.0 |
+| startup (us) | 64.5 | 61.4 | not settled | 71.4, 75.6, not settled |
+| tpeak (us) | 1.53 | 1.77 | 1.26 | 1.48, 1.71, 1.23 |
+| gain of the sensor pulse at SH (uV/e) | 8.98 | 6.99 | 10.97 | 8.88, 6.72, 11.19 |
+| power (uW) | 24.4 | | | 23.7 |
+
+The loop's crossing is 3.5 MHz on the extraction against 12 MHz on the schematic, because AMP
+carries 31 fF of wiring, so the margin is higher. The capacitance from AMP to SENSE reads
+3.01 fF at tt, and with 0.09 fF from AMP to G the feedback capacitance is the schematic's 3.1 fF.
