@@ -10,7 +10,7 @@ Vrst rstdrive 0 dc 0
 Rrst rstdrive rst 1k
 Vrstb rstbdrive 0 dc {vsupply}
 Rrstb rstbdrive rstb 1k
-Vinjh injdrive 0 dc 1.0 pulse(1.0 0.99 5u 2n 2n 1 2)
+Vinjh injdrive 0 dc 1.0 ac 0 pulse(1.0 0.99 5u 2n 2n 1 2)
 Rinjh injdrive injn 1k
 Vinjq quietdrive 0 dc 1.0
 Rinjq quietdrive injq 1k
@@ -33,6 +33,7 @@ Vgf4 xdoublefixed.vgf 0 dc 0.9
 
 * sensors and shaper stand-ins
 Csensor1 sense1 0 220f
+Isignal1 sense1 0 dc 0 ac 0
 Csensor2 sense2 0 220f
 Csensor3 sense3 0 220f
 Csensor4 sense4 0 220f
@@ -68,15 +69,13 @@ set supply_nominal = "$&supply_nominal"
 
 * measure G and M_f resistance with +-1 pA into G
 op
-let input_1x = @m.xnominal.xmin.msky130_fd_pr__nfet_01v8[id]
-let input_2x = @m.xdouble.xmin.msky130_fd_pr__nfet_01v8[id]
 let g_1x = v(xnominal.g)
 let g_2x = v(xdouble.g)
 let vgf_2x = v(xdouble.vgf)
 let rg_1x = v(xnominal.rg)
 let rg_2x = v(xdouble.rg)
 echo "replica G at $&rg_1x V and $&rg_2x V"
-echo "input current $&input_1x A and $&input_2x A, G at $&g_1x V and $&g_2x V, VGF 2x = $&vgf_2x V"
+echo "G at $&g_1x V and $&g_2x V, VGF 2x = $&vgf_2x V"
 alter ig1 dc = 1p
 alter ig2 dc = 1p
 alter ig3 dc = 1p
@@ -145,9 +144,20 @@ echo "isat_pa_1v98 = $&isat_pa_1v98"
 alter vsupply dc = $supply_nominal
 alter vrstb dc = $supply_nominal
 
+* take C_inj against a sensor current at 1 MHz, so that it needs no device name inside csa
+alter isignal1 acmag = 1
+ac lin 1 1meg 1meg
+set sigplot = $curplot
+alter isignal1 acmag = 0
+alter vinjh acmag = 1
+ac lin 1 1meg 1meg
+set injplot = $curplot
+alter vinjh acmag = 0
+setplot const
+let cinj = mag({$injplot}.v(xnominal.amp)) / (mag({$sigplot}.v(xnominal.amp)) * 2 * pi * 1e6)
+
 * step INJN down by 10 mV and take the gain at AMP
 tran 10n 20u 0 20n
-let cinj = @c.xnominal.xcinj.c1[capacitance]
 let out_base = -1
 let out_peak = -1
 meas tran out_base find v(xnominal.amp) at = 4.9u

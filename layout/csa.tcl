@@ -831,6 +831,11 @@ foreach pin $platepins {
         via3 $px $py
         rect m3 [- $px 0.4] [- $py 0.165] [+ $px 0.4] [+ $py 0.165]
         rect m4 [- $px [/ $trunk_width 2]] [- $yc 0.5] [+ $px [/ $trunk_width 2]] [+ $py 0.165]
+        if {![dict exists $labelled G]} {
+            at [- $px 0.1] [- $py 0.1] [+ $px 0.1] [+ $py 0.1]
+            label G c m4
+            dict set labelled G 1
+        }
     } else {
         rect m2 [- $px [/ $riser_width 2]] [- $yc 0.55] [+ $px [/ $riser_width 2]] $py
         via2 $px [- $yc 0.36]
