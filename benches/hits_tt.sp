@@ -1,4 +1,4 @@
-hits_tt bench: 1620 e and zero-charge injections at mid code
+hits_tt bench: 1620 e, 830 e and zero-charge injections at mid code
 .include netlist/tulip_pixel.spice
 .include benches/fixture.spice
 .option gmin=1e-15
@@ -23,16 +23,17 @@ setplot const
 let failed = 0
 
 * Calibrate C_inj against the sensor pulse at 1 MHz
-* The AC runs with INJ high, since the return path holds INJN only while INJ is low.
+* Both AC runs hold INJ high, so that VINJL reaches INJN and both share one operating point.
+* M_f's capacitance near zero V_DS moves C_f with the operating point (36% at ss_000C_1v98).
 op
 set opplot = $curplot
 setplot const
 let vdd_level = {$opplot}.v(vdd)
+alter @vinj[pulse] = [ $&vdd_level $&vdd_level 2u 2n 2n 4u 36u ]
 alter isignal acmag = 1
 ac lin 1 1meg 1meg
 set sigplot = $curplot
 alter isignal acmag = 0
-alter @vinj[pulse] = [ $&vdd_level $&vdd_level 2u 2n 2n 4u 36u ]
 alter vinjl acmag = 1
 ac lin 1 1meg 1meg
 set injplot = $curplot
@@ -45,87 +46,80 @@ let vhigh = 1.2
 let half = vdd_level / 2
 echo "cinj_ff = $&cinj_ff"
 
-* Inject 1620 e four times, then 830 e once to time its return
-* VINJL moves to the 830 e level 6 us before the fifth injection, while INJN is held.
+* Inject 1620 e four times, zero charge once, then 830 e four times
+* VINJL moves while INJ is low and the return switch holds INJN. The zero-charge injection lets
+* the last 1620 e return fade, so that the 830 e train starts from rest as the calibration does.
 let vlow = vhigh - 1620 * 1.602e-19 / cinj
 let vcal = vhigh - 830 * 1.602e-19 / cinj
-alter @vinjl[pwl] = [ 0 $&vlow 140u $&vlow 141u $&vcal 1 $&vcal ]
+alter @vinjl[pwl] = [ 0 $&vlow 140u $&vlow 141u $&vhigh 176u $&vhigh 177u $&vcal 1 $&vcal ]
 save v(xchan.sh) v(xchan.vbl) v(disc) v(xchan.injn)
-tran 10n 182u 0 100n
+tran 10n 326u 0 100n
 set tranplot = $curplot
+let finish = time[length(time) - 1]
 let w = v(xchan.sh) - v(xchan.vbl)
 let fired = 0
 let peaks = vector(4)
+let peaks_830 = vector(4)
+let returns = vector(8)
 let k = 0
-while k lt 4
+let n = 0
+while k lt 9
   let start = 2u + k * 36u
-  let stop = start + 4u
-  let top = -1
-  let level = -1
-  meas tran level max v(disc) from=$&start to=$&stop
-  meas tran top max w from=$&start to=$&start+10u
-  let fired = fired + (level gt half)
-  let peaks[k] = top
+  let fall = start + 4u
+  let edge = start - 0.1u
+  let stop = start + 35.9u
   let shot = k + 1
-  let top_mv = 1000 * top
-  echo "injection $&shot of 1620 e: SH peak $&top_mv mV, DISC $&level V"
+
+  * Take the SH peak, and DISC for the 1620 e injections
+  if k ne 4
+    let top = -1
+    meas tran top max w from=$&start to=$&start+10u
+    let top_mv = 1000 * top
+    if k lt 4
+      let level = -1
+      meas tran level max v(disc) from=$&start to=$&fall
+      let fired = fired + (level gt half)
+      let peaks[k] = top
+      echo "injection $&shot of 1620 e: SH peak $&top_mv mV, DISC $&level V"
+    else
+      let peaks_830[k - 5] = top
+      echo "injection $&shot of 830 e: SH peak $&top_mv mV"
+    end
+
+    * Time the return from INJ falling until INJN stays within 0.1 mV of its level before INJ rose
+    let rest = 0
+    let back = 0
+    let left = 1
+    meas tran rest find v(xchan.injn) at=$&edge
+    let away = abs(v(xchan.injn) - rest)
+    meas tran back when away=1e-4 cross=LAST from=$&fall to=$&stop
+    meas tran left find away at=$&stop
+    let returns[n] = 1e6 * (back - fall)
+    if back le fall
+      echo "miss: INJN did not leave its level and come back after injection $&shot"
+      let returns[n] = 999
+    end
+    if left gt 1e-4
+      echo "miss: INJN is still away from its level 36 us after injection $&shot"
+      let returns[n] = 999
+    end
+    let return_us = returns[n]
+    echo "injection $&shot: INJN back within 0.1 mV $&return_us us after INJ fell"
+    let n = n + 1
+  end
   let k = k + 1
 end
-
-* Time the return of the 830 e injection, which falls at 150 us
-let rest = 0
-let finish = time[length(time) - 1]
-meas tran rest find v(xchan.injn) at=145.9u
-let away = abs(v(xchan.injn) - rest)
-let back = -1
-let left = 1
-meas tran back when away=1e-4 cross=LAST from=150.5u to=181.9u
-meas tran left find away at=181.9u
 setplot const
 let fired = {$tranplot}.fired
 let spread = 1000 * (vecmax({$tranplot}.peaks) - vecmin({$tranplot}.peaks))
-let rest = {$tranplot}.rest
-let back = {$tranplot}.back
-let left = {$tranplot}.left
+let spread_830 = 1000 * (vecmax({$tranplot}.peaks_830) - vecmin({$tranplot}.peaks_830))
+let return_us = vecmax({$tranplot}.returns)
 let finish = {$tranplot}.finish
-let return_us = 1e6 * (back - 150u)
-if finish lt 181.9u
+if finish lt 325.9u
   echo "miss: the transient stopped at $&finish s"
   let failed = 1
   let return_us = 999
 end
-if back lt 150u
-  echo "miss: INJN never left and came back to its level around the 830 e injection"
-  let return_us = 999
-end
-if left gt 1e-4
-  echo "miss: INJN is still away from its level at the end of the run"
-  let return_us = 999
-end
-
-* Take the return current into SENSE as C_inj times the INJN slope over 1 us windows
-setplot $tranplot
-linearize v(xchan.injn)
-set linplot = $curplot
-let first = 15050
-let firsthi = 15150
-let last = 17900
-let lasthi = 18000
-let ramp = 0
-if length(v(xchan.injn)) gt lasthi
-  let upper = v(xchan.injn)[$&firsthi,$&lasthi]
-  let lower = v(xchan.injn)[$&first,$&last]
-  let ramp = vecmax(upper - lower) / 1u
-end
-setplot const
-let ramp = {$linplot}.ramp
-let return_pa = 1e12 * cinj * ramp
-if ramp le 0
-  echo "miss: no return ramp after the 830 e injection"
-  let return_pa = 999
-end
-echo "830 e return: $&return_pa pA into SENSE, back within 0.1 mV $&return_us us after INJ fell"
-destroy $linplot
 destroy $tranplot
 
 * Inject zero charge four times, then a 1620 e sensor pulse
@@ -196,8 +190,8 @@ let false_pct = 100 * false_count
 echo "hit_pct = $&hit_pct"
 echo "false_pct = $&false_pct"
 echo "train_spread_mv = $&spread"
+echo "train_830_spread_mv = $&spread_830"
 echo "pedestal_e = $&pedestal_e"
-echo "return_pa = $&return_pa"
 echo "return_us = $&return_us"
 if failed eq 1
   quit 1
