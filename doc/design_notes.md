@@ -158,84 +158,69 @@ first. The limiters are now L = 5 um, about 2.5 nA, and the return takes 4.6 us 
 
 ## Injection switch
 
-The switch now injects through one low-Vt PMOS and returns INJN on a linear ramp from a copy of the
-charge amplifier's I_sat source. A comparator clamps INJN to VINJH when the ramp arrives, and a knee
-detector on VINJH - VINJL adds a fast source above about 1200 e. The figures below are from
-`hits_tt` at tt_027C_1v80, ss_000C_1v62 and ff_070C_1v98.
+The switch is two low-Vt PMOS devices of W = 1 um and L = 0.35 um. MPL ties INJN to VINJL while INJ
+is high, so the rising edge injects C_inj x (VINJH - VINJL), and MPR ties INJN back to VINJH while
+INJ is low. INJN is back within 0.1 mV 4 to 5 ns after INJ starts to fall, whatever the charge. The
+returned charge leaves AMP below G, where M_f conducts without its I_sat limit, so AMP recovers long
+before the next injection 32 us later. The cell draws no bias current, and its VBN and VBP inputs
+are not used. An NMOS would be nearly off with VINJL above 0.8 V, so the switch serves VINJH from
+0.8 to 1.5 V, where the block bench returns within 7 ns at ss_000C_1v62 and ff_070C_1v98. The
+figures below are from `hits_tt` at tt_027C_1v80, ss_000C_1v62 and ff_070C_1v98.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| pedestal_e, zero-charge pedestal | 2.6 e | 2.4 e | 0.8 e | 20 e |
-| return_pa, 830 e return into SENSE | 5.10 pA | 6.32 pA | 5.60 pA | I_sat / 4: 5.8, 6.9, 6.6 pA |
-| return_us, 830 e back within 0.1 mV | 27.1 us | 21.7 us | 24.9 us | 30 us |
-| train_spread_mv, four 1620 e injections | 0.027 mV | 0.043 mV | 0.042 mV | 0.1 mV |
+| pedestal_e, zero-charge pedestal | 1.37 e | 0.67 e | 1.70 e | 20 e |
+| return_us, longest of four 1620 e and four 830 e returns | 0.0042 us | 0.0047 us | 0.0039 us | 30 us |
+| train_spread_mv, four 1620 e injections | 0.046 mV | 0.064 mV | 0.033 mV | 0.1 mV |
+| train_830_spread_mv, four 830 e injections | 0.014 mV | 0.013 mV | 0.007 mV | 0.1 mV |
+
+A train spreads because each return leaves a small tail at SH at the next injection, which the first
+injection of a train does not see. At the locked corners SH sits 30 to 67 uV below VBL 32 us after a
+1620 e return and 6 to 17 uV above it after an 830 e return. At ff_070C_1v62, where M_f's R_f C_f is
+the longest of the crossings (6.4 us), AMP is still about 45 uV below its level 32 us after an 830 e
+return and SH sits 66 to 68 uV above VBL, which gives the largest 830 e spread (0.069 mV).
 
 **Pedestal from the release, not the injecting edge.** A zero-charge injection moved INJN by 4 to
-8 mV when INJ fell, because the W = 4 um low-Vt PMOS released its channel charge onto INJN while
-only the limiters held it, and they returned it over several microseconds. SH moved by 107 to
-126 e after the fall and by under 5 e after the rise, where VINJL holds INJN through the switch. The
-switch is now one W = 1 um device, the clamp holds INJN at rest, and the series switch in the
-clamp path is sized so that its turn-on charge cancels the release.
+8 mV when INJ fell, because a W = 4 um low-Vt PMOS released its channel charge onto INJN while only a
+current-limited return held it, and that return took several microseconds. SH moved by 107 to 126 e
+after the fall and by under 5 e after the rise, where VINJL holds INJN through the switch. The switch
+is now one W = 1 um device, and MPR restores INJN within nanoseconds, so the release leaves only a
+short doublet that the shaper hardly sees.
 
-**No limiter bias at the slow corner.** The NMOS limiter's reference diode sat on VINJH and needed
-its gate at about 1.75 V, above the 1.62 V supply, so at ss_000C_1v62 its bias carried 0.2 nA
-instead of 125 nA and the PMOS limiter returned INJN alone. The new return takes its bias from VBN
-and the pedestal and the 830 e return hold for VINJH from 0.8 to 1.5 V at the slow and fast
-corners.
-
-**An exponential return does not finish.** A weak-inversion limiter's current falls once its V_DS
-drops below a few U_T, so the last millivolts return with a time constant of U_T C_inj / I_SENSE,
-about 26 us at a quarter of I_sat. The return is now a ramp that a comparator ends by clamping
-INJN to VINJH.
-
-**A slow return fails the train.** At a quarter of I_sat, 1620 e need about 50 us to return. A
-first ramp whose current grew with VINJH - VINJL through a weak-inversion PMOS pair rose only 1.58
-times from 830 to 1620 e, so 1620 e took 32 us at tt, and four of them spread by 0.15, 0.30 and
-0.68 mV at tt, ss and ff, since the end of a slow return leaves the shaper's tail under the next
-peak. That current also followed the cap corners, because the same charge is a larger step in volts
-on a small C_inj. A knee detector (two units on VINJH against five on VINJL, 32 to 40 mV over the
-corners) now switches in a 9 nA source above about 1200 e, and 1620 e return in 2 to 4 us.
-
-**One large MIM did not track C_inj.** The kit's MIM capacitance goes with (W + dw)^2, and dw moves
-with the cap corner, so a 14 um capacitor moved by +13% and -12% where C_inj moved by +25% and
--21%. The return current against I_sat then spread from 0.18 to 0.24. The load is now 73 units of
-C_inj's geometry, and the ratio stays between 0.21 and 0.23.
-
-**The clamp loaded the C_inj calibration.** With the clamp on INJN at all times, the AC
-calibration, which runs with INJ high and VINJL equal to VINJH, saw the clamp as a divider and read
-C_inj 3.5% low. A series switch opens the clamp path while INJ is high.
-
-**A negative release turned the clamp off.** With a half-size dummy on INJN, the zero-charge release
-went 2 to 4 mV below VINJH, the comparator turned the clamp off, and INJN came back on the ramp
-current alone, a pedestal of 71 e. A W = 2 um series switch left INJN stuck 1 to 1.7 mV low at tt
-and ff in the same way. The series switch is now W = 0.6 um and low-Vt, which keeps the release
-small.
-
-**A regular-Vt clamp was barely on.** The threshold of pfet_01v8 with its well on VDD is close to
-1 V, so with 1.0 to 1.2 V of gate drive the clamp and its series switch were barely on. INJN rested
-0.13 mV above VINJH and a kick took 0.3 us to settle. Both devices are now low-Vt.
-
-**Comparator loads out of headroom.** Regular PMOS mirror loads sat about 0.9 V below VDD at
-ss_000C_1v62, below the pair's tail at VINJH = 1.4 V, so the pair ran in triode and the clamp stayed
-on through the injection. The loads and the second-stage PMOS are low-Vt.
-
-**A second stage out of scale with its loads.** A W = 1, L = 1 second-stage PMOS against
-W = 2, L = 2 loads carried more than its share at balance, so INJN rested 0.5 mV above VINJH and the
-pedestal read 17 to 35 e. The second stage now has the loads' length at half their W/L.
-
-**The fast switch leaked.** A minimum-length PMOS switch with its gate at VDD leaked 0.57 nA at
-ff_070C_1v98, which doubled the 830 e return current. It is now 1 um long.
+**A current-limited return was replaced by a switch.** The return was first a ramp at a quarter of
+M_f's I_sat from a copy of the charge amplifier's I_sat source, ended by a comparator that clamped
+INJN to VINJH, with a knee detector on VINJH - VINJL that switched in a 9 nA source above about
+1200 e. An 830 e return took 21 to 27 us, and its end left SH 0.34 to 0.52 mV (45 to 54 e) above VBL
+at the next injection, so four 830 e injections in the controller's pattern spread by 0.33 to
+0.46 mV. At ff_070C_1v62 and tt_070C_1v62, where I_sat is lowest, the 830 e return took 30.6 to
+35.6 us and missed the 30 us wait. At ss_000C_1v98 the low cap corner made 830 e a 33 mV step on
+VINJL, above the knee, since a knee fixed in volts has almost no room between 830 e on the smallest
+C_inj and 1620 e on the largest. The ramp source, the clamp with its comparator, the knee detector,
+the fast source and the 73-unit load on INJN were removed, and MPR returns every charge at once.
 
 **Switch charge lost to long time steps.** With the default 10 fC charge tolerance, a transient
 with 100 ns steps put the release at -1.9 mV where a 5 ns run puts it at 0. `hits_tt` and the block
 bench run with chgtol = 1e-17 and reltol = 3e-4, which agree with the 5 ns run within 0.02 mV.
 
-**The slow return leaves the shaper's tail (open).** The shaper answers a current into SENSE with a
-tail that decays in about 10 us, so the end of an 830 e return 21 to 27 us after INJ falls leaves
-SH 0.34 to 0.52 mV (45 to 54 e) above its baseline at an injection 32 us later. Four 830 e
-injections in the controller's pattern spread by 0.33 to 0.46 mV. With the fast source on for every
-charge they spread by 0.013 mV or less, but the return current into SENSE is then three to six
-times I_sat. The calibration's second and later injections see this offset.
+**The return measure found nothing.** `hits_tt` took the return time from 0.5 us after INJ fell,
+which suited a ramp. MPR is back within 5 ns, so the measure found no crossing, and signoff voided
+the whole run. Each return is now timed from the start of INJ's fall, a return that does not come
+back prints 999 us, and the bench lists the measure in may_fail, so a slow return fails only its own
+row. The block bench prints 999 us for a missed return alone and exits 1 only when its transient
+stops early. Before, it exited 1 on a missed return, and at ff_070C_1v62 and tt_070C_1v62 signoff
+counted all of its rows as not measured.
+
+**Small figures read as a missing unit prefix.** `signoff` took a return of 0.004 us against a
+30 us limit, and an 830 e spread of 0.0013 mV against 0.1 mV, as figures printed in the wrong unit,
+and left the rows unjudged. The configurations list the return times and spreads in as_printed.
+
+**C_inj read 36% high at ss_000C_1v98.** `hits_tt` read 5.50 fF where the low cap corner gives
+4.03 fF, so every injection at that crossing was 27% short of its label. The sensor's AC run used
+the operating point with INJ low and the injection's AC run the one with INJ high, which ngspice
+reached by true gmin stepping. The two differ by 8 uV at AMP, but M_f sits at zero V_DS, where its
+capacitance moves steeply. The sensor's run gave the charge gain of a 3.06 fF C_f and the
+injection's run that of 2.25 fF, the replica bench's figure at this crossing. Both AC runs now hold
+INJ high and share one operating point, and the bench reads 4.03 fF.
 
 ## Layout notes
 
@@ -322,13 +307,13 @@ simulations at a time and prints the row table at the end.
 | tt_070C_1v62 | tt | 1.62 V | 70 C | typical |
 
 Each block is judged by the figure that shows it working: phase margin and start-up for csa and
-bias, peak time for the shaper, DC gain and trim step for disc and tdac, and release step and return
-for injsw. A limit is the one that the channel's locked or project rows set for the same figure. The
-release limit of 0.5 mV is the 20 e pedestal limit on the largest C_inj of the crossings (6.41 fF),
-and each return-current limit is a quarter of M_f's I_sat from the replica bench at the same
-crossing. The block benches of shaper, disc and injsw take their bias from ideal 250 nA stand-ins and
-step INJN by the nominal C_inj, so they do not see the bias cell or the cap corner move. The channel
-benches startup, pulse, replica and hits_tt run beside them for that reason.
+bias, peak time for the shaper, DC gain and trim step for disc and tdac, and the step left on INJN
+after the wait and the return time for injsw. A limit is the one that the channel's locked or project
+rows set for the same figure. The limit of 0.5 mV on INJN is the 20 e pedestal limit on the largest
+C_inj of the crossings (6.41 fF). The block benches of shaper and disc take their bias from ideal
+250 nA stand-ins, and the injsw bench steps INJN by the nominal C_inj, so they do not see the bias
+cell or the cap corner move. The channel benches startup, pulse, replica and hits_tt run beside them
+for that reason.
 
 ### Results
 
@@ -336,9 +321,9 @@ Every figure comes from the schematic netlists with the cells of commit 7f9c5c8.
 startup, pulse and replica ran in one `make crossings` on 2026-12-21 (1796 s of wall time, 3507 s of
 CPU). The hits_tt bench and the row tpeak_100 were added after it and ran with `signoff sim
 crossings/crossings.toml pulse hits_tt -j 2` on 2026-12-22 (309 s of CPU), which gave the same pulse
-figures. A figure in bold misses its limit. The block injsw bench exits 1 when a return misses its
-window, so at ff_070C_1v62 and tt_070C_1v62 signoff counted all of its rows as not measured. The
-figures in the table are the ones that it printed before it stopped.
+figures. The block injsw bench and hits_tt ran again on 2026-12-22 with the switch of the section
+"Injection switch", one `signoff sim crossings/crossings.toml BENCH --corner C` a crossing, and their
+rows in the table come from those runs. A figure in bold misses its limit.
 
 | Figure | Limit | ss_000C_1v98 | ff_070C_1v62 | tt_000C_1v62 | tt_070C_1v62 |
 |---|---|---|---|---|---|
@@ -389,24 +374,22 @@ figures in the table are the ones that it printed before it stopped.
 | block_disc.thr_dc_mv_8 |  | 6.67 | 8.79 | 6.67 | 8.21 |
 | block_disc.gain_db | at least 60 | 91.5 | 71.8 | 88.7 | 82.9 |
 | block_disc.thr_dc_mv_15 |  | 13.3 | 17.1 | 13.3 | 16.5 |
-| block_injsw.zero_kick_mv | -0.5 to 0.5 | 0.099 | 0.094 | 0.089 | 0.107 |
-| block_injsw.kick_mv | -0.5 to 0.5 | 0.156 | -0.19 | -0.043 | -0.115 |
-| block_injsw.ret_pa | I_sat / 4 | **9.27** | 3.86 | **6.25** | 3.91 |
-| block_injsw.ret_us | at most 30 | 15.3 | **999** | 22.0 | **999** |
-| block_injsw.fast_us | at most 30 | 2.97 | 3.24 | 2.92 | 3.16 |
-| block_injsw.idd_na |  | 121 | 183 | 150 | 149 |
+| block_injsw.zero_kick_mv | -0.5 to 0.5 | 0 | 0 | 0 | 0 |
+| block_injsw.kick_mv | -0.5 to 0.5 | 0 | 0 | 0 | 0 |
+| block_injsw.ret_us | at most 30 | 0.0041 | 0.0040 | 0.0042 | 0.0041 |
+| block_injsw.ret_us_1620 | at most 30 | 0.0041 | 0.0040 | 0.0042 | 0.0042 |
 | hits_tt.cinj_ff |  | 4.03 | 6.41 | 5.12 | 5.12 |
 | hits_tt.hit_pct | at least 100 | 100 | 100 | 100 | 100 |
 | hits_tt.false_pct | at most 0 | 0 | 0 | 0 | 0 |
-| hits_tt.train_spread_mv | at most 0.1 | 0.0582 | 0.0413 | 0.0577 | 0.0186 |
-| hits_tt.pedestal_e | at most 20 | 1.97 | 1.32 | 2.39 | 2.53 |
-| hits_tt.return_pa | I_sat / 4 | **115** | 4.54 | 5.86 | 4.10 |
-| hits_tt.return_us | at most 30 | 2.01 | **30.6** | 23.6 | **999** |
+| hits_tt.train_spread_mv | at most 0.1 | 0.0370 | 0.0264 | 0.0563 | 0.0260 |
+| hits_tt.train_830_spread_mv | at most 0.1 | 0.0059 | 0.0689 | 0.0260 | 0.0481 |
+| hits_tt.pedestal_e | at most 20 | 1.72 | 3.85 | 1.21 | 3.57 |
+| hits_tt.return_us | at most 30 | 0.0042 | 0.0041 | 0.0043 | 0.0043 |
 
 The discriminator bench takes 530 to 720 s a crossing, almost all of it in its three static sweeps.
 The other benches take 1 to 3 s (csa loop, csa start-up, injsw), 9 to 12 s (startup), 12 to 18 s
-(shaper), 25 to 51 s (pulse, hits_tt) and 130 to 220 s (replica), single-threaded on a shared
-machine.
+(shaper), 25 to 51 s (pulse), 33 to 44 s (hits_tt) and 130 to 220 s (replica), single-threaded on a
+shared machine.
 
 The amplifier loop, the start-up of the bias and the replica at low leakage, and the discriminator
 hold at every crossing, with at least 70 deg of margin, start-up within 80 us at 0.2 pA of leakage
@@ -441,26 +424,3 @@ cancellation in the shaper, would mend it. A longer shaping time alone has littl
 within 0.1 mV, but the injection's AC response changes by 36% with the tolerance. With the
 `reltol=3e-4` that hits_tt sets, the pulse bench reads 4.03 fF and its 100 e pulse peaks at 0.645 us,
 so the miss above stands. Its injections at this crossing are 36% larger than their labels.
-
-**The 830 e return misses the 30 us wait at 70 C and 1.62 V (open).** The return ramp carries 3.9
-to 4.5 pA here, 0.20 to 0.24 of I_sat, and I_sat is lowest at these two crossings. An 830 e charge
-(0.133 fC) then needs about 30 us or more. The block bench with its window stretched to 80 us gives
-34.8 us at tt_070C_1v62 and 35.6 us at ff_070C_1v62, and the channel gives 30.6 us at ff_070C_1v62
-and more than its 31.9 us window at tt_070C_1v62. To return within 30 us the current must be at
-least 4.4 pA, while a quarter of I_sat is 4.5 pA at tt_070C_1v62, so no ratio to I_sat meets both
-with margin. A RETURN_WAIT of 1600 cycles (40 us) in tulip_cal would mend it at a cost of 400 cycles
-an injection.
-
-**The knee fires at 830 e at ss_000C_1v98 (open).** On the channel, the 830 e return carries
-115 pA into SENSE, 3.2 times I_sat, and ends in 2 us. With the low cap corner C_inj is 4.03 fF, so
-830 e is a 33 mV step on VINJL, and the knee detector, set at n U_T ln 2.5 and so lowest when cold,
-switches in the fast source. Since 1620 e on the 6.41 fF of the high cap corner is only 40.5 mV, a
-knee fixed in volts has almost no room between the two. The block bench steps INJN by the nominal
-C_inj and does not see it. A knee that scales with 1 / C_inj, or a fast return chosen by the
-controller, would mend it.
-
-**Return current over I_sat / 4 in the block bench.** The block injsw bench returns 9.27 pA at
-ss_000C_1v98 and 6.25 pA at tt_000C_1v62, against 8.9 and 6.1 pA. Its ramp runs from the 250 nA
-stand-in, while I_sat comes from the bias cell, which gives 285 and 223 nA there. On the channel the
-return at tt_000C_1v62 is 5.86 pA and meets its limit. At ss_000C_1v98 the bias cell's higher current
-would raise the slow return further, and the knee above already takes over there.
