@@ -12,7 +12,7 @@ xtdac VDD VSS T3I T2I T1I T0I T3B T2B T1B T0B IOP ION VBN VBP tdac
 xdisc VDD VSS SH VBL IOP ION VBN VBP DISCI disc
 
 * injection switch
-xinjsw VDD VSS INJI INJB VINJH VINJL INJN VBN VBP injsw
+xinjsw VDD VSS INJI INJB VINJH VINJL INJN injsw
 
 * logic inputs, buffered and complemented
 xinj1 INJ VSS VSS VDD VDD INJB sky130_fd_sc_hd__inv_1

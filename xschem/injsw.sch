@@ -11,8 +11,6 @@ C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=INJB}
 C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=VINJH}
 C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=VINJL}
 C {devices/opin.sym} -400 240 0 0 {name=p7 lab=INJN}
-C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=VBN}
-C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=VBP}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPL
 W=1
 L=0.35
@@ -76,4 +74,3 @@ m=1}
 C {devices/lab_pin.sym} 1800 230 0 1 {name=l17 sig_type=std_logic lab=VINJL}
 C {devices/lab_pin.sym} 1800 290 0 1 {name=l18 sig_type=std_logic lab=VSS}
 T {Test-pulse switch} -400 -140 0 0 0.4 0.4 {}
-T {VBN and VBP are not used} -360 320 0 0 0.2 0.2 {}

@@ -18,8 +18,8 @@ VIN in vss PULSE(0 {vdd} 5u 2n 2n 4u 100u)
 XI1 in vss vss vdd vdd injb sky130_fd_sc_hd__inv_2
 XI2 injb vss vss vdd vdd inj sky130_fd_sc_hd__inv_2
 
-* device under test with its bias inputs tied off, C_inj into a held sensor node
-XDUT vdd vss inj injb vinjh vinjl injn vss vdd injsw
+* device under test, C_inj into a held sensor node
+XDUT vdd vss inj injb vinjh vinjl injn injsw
 XCINJ injn sense sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45 MF=1
 CLOAD sense vss 1p
 RLOAD sense vss 1G
