@@ -79,9 +79,9 @@ file named b, so the code checks passed on undefined values. The decks use `lt`,
 
 ## Channel benches
 
-**C_inj calibration through VINJH read 0.27 fF.** With INJ low, INJN reaches VINJH only through the
-slow current-limited return path, so an AC source on VINJH hardly reaches SENSE. The benches now
-hold INJ high during the AC run and drive VINJL, which gives 5.12 fF at tt.
+**C_inj calibration through VINJH read 0.27 fF.** With INJ low, INJN reached VINJH only through the
+first switch's slow current-limited return path, so an AC source on VINJH hardly reached SENSE. The
+benches hold INJ high during the AC runs and drive VINJL, which gives 5.12 fF at tt.
 
 **Co-simulation lost on a second analysis.** The Icarus shim refuses to run again after an AC
 analysis ("This VVP simulation has already run"), so `hits_cal` measures a copy of C_inj inside its
@@ -123,10 +123,12 @@ pfet_01v8_lvt, W = 6 um, L = 6 um.
 **Trip delayed on a ramp.** A large second-stage PMOS put about 580 fF on the first-stage output, and
 the trip point came 2.4 mV late on a ramp. The second-stage device is now W = 2 um, L = 1 um.
 
-**Slow injection edge at the slow corner.** The injecting transmission gate took 134 ns at ss with
-VINJL at 0.85 V. Its devices are now a W = 4 um nfet and a W = 4 um, L = 0.35 um pfet_01v8_lvt.
+**Slow injection edge at the slow corner.** The first injecting transmission gate took 134 ns at ss
+with VINJL at 0.85 V, and it was widened. The switch that replaced it is described under "Injection
+switch".
 
-**Slow return at a high VINJH.** At VINJH of 1.45 V the return took 37 us. The benches use 1.2 V.
+**Slow return at a high VINJH.** With the first switch's limiter, the return took 37 us at VINJH of
+1.45 V. The switched return that replaced it takes under 5 ns at any VINJH.
 
 **Kickback into SH when the discriminator fired.** SH jumped 4 to 6 mV when DISC switched. The
 second stage's sinks had their gates on the shared VBN, so O2's falling edge pulled VBN down by
@@ -152,9 +154,10 @@ same device that had stopped the bias. It is now two L = 10 um devices in series
 came at 2.06 us. M_d is now seven replica units and M_i four, which gives 1.24, 1.50 and 1.73 us at
 ff, tt and ss.
 
-**Return too slow at the slow corner.** The injection switch returned INJN at 0.6 nA into 250 fF,
-and at ss the second of two 1620 e injections 36 us apart gave 6.1 mV at SH against 9.7 mV for the
-first. The limiters are now L = 5 um, about 2.5 nA, and the return takes 4.6 us at ss.
+**Return too slow at the slow corner.** The first injection switch returned INJN at 0.6 nA into
+250 fF, and at ss the second of two 1620 e injections 36 us apart gave 6.1 mV at SH against 9.7 mV
+for the first. Longer limiters (about 2.5 nA) gave 4.6 us at ss, and the switched return under
+"Injection switch" later replaced them.
 
 ## Injection switch
 
@@ -279,8 +282,7 @@ peak within 0.1%.
 
 The shaper's pseudo-resistor strings and their replica have their bodies on VBL, and each bias
 filter in the charge amplifier has its n-well on its own line. Each needs an isolated well when the
-cells are drawn. The injection switch's load is 73 MIM units of C_inj's 1.45 um geometry, and the
-layout must keep them as units so that their ratio to C_inj holds over the cap corners.
+cells are drawn.
 
 ## Bench slips
 
