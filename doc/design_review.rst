@@ -213,30 +213,34 @@ with further AC and transient runs of the same decks. The cases below came from 
    * - R26
      - A zero-charge injection left 0.55 to 0.69 mV at SH, about 60 e.
      - breaks threshold accuracy
-     - The pedestal came from the switch's release when INJ fell. The injection switch now
-       returns INJN through a current source that tracks I_sat and a clamp that opens while INJ
-       is high.
+     - The pedestal came from the first switch's release when INJ fell. The injection switch is now
+       two low-threshold PMOS switches, one to VINJL while INJ is high and one back to VINJH while
+       it is low, and leaves 0.5 to 1.7 e.
      - Row ``pedestal_e`` (at most 20 e at every corner) from ``hits_tt``.
    * - R27
      - The return limiter carried about 1 nA at ss, 21 pA flowed into SENSE, and ``train`` read
        0.111 mV at ss while it was judged at tt only.
      - breaks a project row
-     - The return current tracks I_sat (an 830 e return under a quarter of I_sat), and a knee
-       speeds up returns above about 1200 e. The slow 830 e return leaves a shaper tail at the
-       next injection, which stays open as ``return_baseline``.
-     - Rows ``train`` at every corner, ``return_us`` and ``return_pa_tt``, ``_ss`` and ``_ff``.
+     - The proposed return under a quarter of I_sat was built and then dropped: its shaper tail left
+       45 to 54 e at the next injection, and at 70 C and 1.62 V it missed the 30 us wait. The
+       switched return brings INJN back in under 5 ns. The charge then passes through M_f, which
+       recovers in about 5 us, long before the next injection.
+     - Rows ``train`` (four 1620 e injections) and ``train_830`` (four 830 e injections), each at
+       most 0.1 mV at every corner, and ``return_us``.
    * - R28
      - Codes 0 and 1 left DISC high with no charge, and the trim step was at least 108 e.
      - degrades dispersion after trim
-     - The threshold current and the unit current of the DAC are centred so that codes 0 and 15
-       bracket 830 e at every corner.
-     - Bench ``mismatch`` on 30 fixed-seed samples a corner: rows on the code-0 and code-15
-       thresholds and the step.
+     - The threshold current is built in ``tdac`` from ten and a half copies of the DAC's own
+       reference, so it follows the units over the corners. Mid code reads 833 e at tt, and the
+       step is about 50 e.
+     - Bench ``mismatch`` on 30 fixed-seed samples a corner: rows ``trim_low`` (code 0 at most
+       830 e), ``trim_high`` (code 15 at least 830 e) and ``trim_step`` (at most 100 e).
    * - R29
      - The SH gain was 9.4 uV/e at tt and 6.9 at ss, and no mismatch run had measured the pre-trim
        spread that the DAC range must cover.
      - risks the dispersion rows
-     - The spread is measured on transistors and the range set against it.
-     - Bench ``mismatch``: the stretch row on the spread at code 8, and ``hits_cal`` on ten
-       mismatch samples at each corner.
-
+     - The discriminator's pair grew to 51 um2 and its mirror to 128 um2, which took the offset from
+       1.4 mV rms to well under 1 mV. The spread at code 8 is 80 to 134 e rms and codes 0 and 15
+       bracket 830 e on every sample.
+     - Stretch row ``trim_spread`` (sigma at code 8), and ``hits_cal`` on ten mismatch samples at
+       each corner.
