@@ -223,8 +223,9 @@ with further AC and transient runs of the same decks. The cases below came from 
      - breaks a project row
      - The proposed return under a quarter of I_sat was built and then dropped: its shaper tail left
        45 to 54 e at the next injection, and at 70 C and 1.62 V it missed the 30 us wait. The
-       switched return brings INJN back in under 5 ns. The charge then passes through M_f, which
-       recovers in about 5 us, long before the next injection.
+       switched return brings INJN back in under 5 ns. The charge then passes through M_f, whose
+       recovery has a time constant of at most 6.4 us (ff_070C_1v62), well inside the 36 us to the
+       next injection.
      - Rows ``train`` (four 1620 e injections) and ``train_830`` (four 830 e injections), each at
        most 0.1 mV at every corner, and ``return_us``.
    * - R28
