@@ -298,6 +298,20 @@ nominal supply and restores it.
 the whole run, so a peak at the window's edge could not fail its row as a figure. The benches now
 print such a miss as "miss:" and give the row a failing value (999 us, 9999 us or -1 degrees).
 
+**Train spread from the solver's tolerance.** At ff_070C_1v98 the four 1620 e peaks of hits_tt
+alternated between 18.60 and 18.72 mV, so train read 0.122 mV against 0.1 mV, while the 830 e
+peaks agreed within 0.004 mV. A 20 ns step limit made it worse (0.155 mV), and a relative tolerance
+of 1e-5 in place of 3e-4 brought it to 0.030 mV at the same run time. At 3e-4 the tolerance on the
+0.9 V of SH is 0.27 mV, larger than the spread that the row judges. hits_tt now runs at 1e-5.
+
+**Larger steps in the settle wait of hits_cal.** hits_cal spends about 8 minutes of CPU a run with
+its 1 us step limit, almost all in the 52 ms settle wait. A 10 us limit, with a 20 us sine on a node
+of its own holding the steps near 1 us while the channel is busy, cut that to 58 s and found the
+same code at tt. At 60 C it found code 9 against code 8, and the Icarus shim reported a time
+reversal at 52.48 ms: a 10 us step crossed into the paced part, ngspice rejected it after Icarus
+had advanced, and no bench can see that error. The bench keeps the 1 us limit, under which a
+rejected step always ends past the time that Icarus has reached.
+
 ## Sensor reset and supply rejection
 
 **Supply reaching SH through the fold cascode.** The first supply bench gave 157 e/mV at tt. The
