@@ -49,10 +49,10 @@ marked open are listed in `signoff/pending`.
 | tpeak_linear, peak time from 100 e to 1620 e | at most 10% | 27.0% | ff_070C_1v98 | schematic | open |
 | vbl, baseline level | at most 0.85 V | 0.793 V | ss_000C_1v62 | schematic | met |
 
-The controller found codes 7, 6 and 8 at tt_027C_1v80, ss_000C_1v62 and ff_070C_1v98. With one
-injection a step, a whole calibration takes 2 + 2048 + SETTLE + 4 x 1441 cycles of 40 MHz: 1 056 390
-cycles (26.4 ms) with the default SETTLE, 8838 with a SETTLE of 1024 (Icarus bench) and 10 886 with
-the 3072 of the co-simulation.
+With one injection a step (reps = 0), a whole calibration takes 2 + 2048 + SETTLE + 4 x 1441
+cycles of 40 MHz: 2 104 966 cycles (52.6 ms) with the default SETTLE of 2**21, which `hits_cal` and
+the co-simulation run, and 8838 with the SETTLE of 1024 of the Icarus bench. With 32 injections a
+step (reps = 5) it takes 2 273 730 cycles (56.8 ms).
 
 ## Getting started
 
@@ -78,21 +78,21 @@ The channel netlist is `netlist/tulip_pixel.spice`. Its leaf cells are xschem sc
 | Port | Direction | Level | Notes |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | one supply for the analog cells and the logic boundary |
-| SENSE | inout | about VDD - 0.3 V | sensor cathode, AC-coupled to the amplifier |
+| SENSE | inout | about 0.8 to 1.0 V | sensor cathode, AC-coupled to the amplifier, biased from the quiet level VSQ |
 | VINJH, VINJL | in | 0.3 to 1.5 V | test-pulse levels, driven through a source impedance |
 | INJ | in | logic | a rising edge injects C_inj x (VINJH - VINJL) of electrons |
-| RST | in | logic | high ties AMP to G and SENSE to VDD |
+| RST | in | logic | high ties AMP to G and SENSE to VSQ |
 | T3 to T0 | in | logic | trim code, a higher code raises the threshold |
 | DISC | out | logic | high while the shaped pulse is above threshold |
 
 | Cell | Function |
 |---|---|
-| `csa` | folded-cascode charge amplifier, C_c, C_f, C_inj, M_f with its replica bias, reset switches, sensor bias diode, output follower |
+| `csa` | folded-cascode charge amplifier with a low-Vt input device, C_c, C_f, C_inj, M_f with its replica bias, reset switches, sensor bias diode on VSQ, filtered bias lines, output follower; drawn in `layout/csa.tcl` |
 | `bias` | beta-multiplier reference with start-up, the amplifier's bias lines, VBN and VBP units of 250 nA, baseline VBL |
 | `shaper` | C_d, pseudo-resistor strings M_d and M_i with a replica gate, C_i |
 | `tdac` | 15 unit current sinks in groups of 1, 2, 4 and 8, each group steered to IOP or ION |
 | `disc` | current-mirror first stage with cascodes, common-source second stage, output inverter |
-| `injsw` | transmission gates for the injection edge and a current-limited return |
+| `injsw` | two low-Vt PMOS switches: INJ high ties INJN to VINJL, INJ low returns it to VINJH |
 
 ## Controller
 
@@ -131,23 +131,32 @@ Every bench is a plain ngspice deck in `benches/` that includes the channel and
 `benches/fixture.spice` (sensor, leakage, test-pulse levels, DISC load), and most include
 `benches/steady.spice` (supply and logic inputs at mid code). The sensor's leakage is a diode of
 0.2 pA at 27 C that reaches 50 pA at 70 C, so the hot corner carries the worst leakage that the
-channel must take. `signoff run` runs them
-at the three locked corners. `hits_cal` runs `tulip_cal` in Icarus through ngspice's d_cosim with its
-clock on the digital side. The block benches in `benches/blocks/` are for design work and are not
-run by CI. `tests/run` holds the project's own tests (the controller's Icarus bench and the
-co-simulation harness). The open items are listed in `signoff/pending`, and
-`doc/design_review.rst` and `doc/design_notes.md` keep the review of the plan and the failures met
-while designing.
+channel must take. `signoff run` runs them at the three locked corners, `hits_cal` also at 60 C and
+on 10 fixed-seed mismatch samples, and `mismatch` on 30 samples at each corner.
 
-The CPU time of each bench at tt_027C_1v80, from `make sim` on an 8-core machine on 2026-12-21
-(user seconds, with signoff's own start-up of about half a second):
+| Bench | What it runs |
+|---|---|
+| loop | loop gain of the amplifier with the 220 fF sensor, phase margin |
+| startup | supply ramp and reset release, time until VGF, G, AMP and OUT stay settled |
+| noise | .noise at SH, ENC with the sensor pulse's gain |
+| pulse | injections of 100 to 1620 e, peak and peak time at SH |
+| power | idle supply current from a transient |
+| hits_tt | 1620 e, 830 e and zero-charge injections at mid code, train spread, pedestal, return of INJN |
+| hits_cal | `tulip_cal` in Icarus through d_cosim, power-up calibration, then 1620 e, zero, 880 e and 730 e |
+| replica | M_f's resistance with twice the input device current |
+| supply | AC gain from VDD to SH - VBL, and 20 mV supply steps with zero charge |
+| mismatch | threshold at codes 0, 8 and 15 by a charge search with isolated injections |
 
-| Bench | CPU s | Bench | CPU s |
-|---|---|---|---|
-| loop | 2.2 | power | 2.0 |
-| startup | 2.7 | hits_tt | 6.8 |
-| noise | 2.8 | hits_cal | 16.5 |
-| pulse | 4.8 | replica | 37.8 |
+The charge amplifier core is drawn by `layout/csa.tcl` in Magic, and `signoff/csa.toml` checks its
+DRC and LVS and runs its benches on the extracted netlist. The channel's configuration
+`signoff/tulip_pixel.toml` uses that extraction for csa and the schematics for the other cells.
+Planted faults (`tests/cases/*.patch`) are applied by signoff to a copy and must be caught: a short
+peak window in pulse, a reset held through the start-up bench, a late return phase in injsw and a
+wrong C_f in the layout. The one that cannot be caught yet is listed in `signoff/pending`.
 
-The whole of `.ci/run` on a clean clone took 3 min 33 s of wall time and 15.0 min of CPU on the
-same machine, including the two bench-guard faults.
+`make crossings` runs each block's shortest bench at corners that cross process, supply and
+temperature with the passives' own corners (`crossings/crossings.toml`). It takes longer than CI
+allows and runs outside it; its open rows are listed in `signoff/pending`. The block benches in
+`benches/blocks/` are for design work and are not run by CI. `tests/run` holds the project's own
+tests (the controller's Icarus bench and the co-simulation harness). `doc/design_review.rst` and
+`doc/design_notes.md` keep the review of the plan and the failures met while designing.
