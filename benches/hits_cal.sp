@@ -17,11 +17,23 @@ Rsupply supply vdd 10
 Cdecouple vdd 0 100p
 
 * Controller in Icarus, clocked on the digital side
-* Icarus cannot step back. Its outputs reach the circuit 1 us late and the step is at most 1 us,
-* so a time step that ngspice rejects and cuts by eight still ends past the time that Icarus has
-* reached. The late outputs shorten the 4 us read window by 1 us, which makes the test harder.
+* Icarus cannot step back. Its outputs reach the circuit 1 us late, so a step of about 1 us that
+* ngspice rejects and cuts by eight still ends past the time that Icarus has reached. The late
+* outputs shorten the 4 us read window by 1 us, which makes the test harder.
 acal [disc_d] [t3_d t2_d t1_d t0_d cal_inj_d rst_d done_d] controller
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/tulip_cal_cosim.vvp"] delay=1u
+
+* Step control
+* A 5 us sine on a node of its own holds the steps under 1 us through power-up, reset release and
+* the channel's start-up, and again from 10 us before the search to the end. Between them, in the
+* quiet part of the settle wait, the steps grow to 10 us. Its gates switch at zero crossings, and
+* their PWL corners are breakpoints, so no long step runs into the paced part and is rejected there.
+* A rejected step longer than 8/7 us makes the Icarus shim print a time reversal, which voids the run.
+.param tbusy={(4 + 2 + 2048 + settle) * 25n - 10u}
+Vpaceon paceon 0 pwl(0 1 400u 1 400.001u 0)
+Vpaceback paceback 0 pwl(0 0 {tbusy} 0 {tbusy + 1n} 1)
+Bpace pace 0 V = 0.1 * (v(paceon) * sin(2 * pi * time / 5u) + v(paceback) * sin(2 * pi * (time - tbusy) / 5u))
+Cpace pace 0 1p
 
 * Test injections after calibration, on the same INJ line
 * The tests start 5 us after calibration ends, one every 36 us: 1620 e twice, zero charge twice,
@@ -78,7 +90,7 @@ set noaskquit
 save v(xchan.sh) v(xchan.vbl) v(vdd) v(disc) v(t3_s) v(t2_s) v(t1_s) v(t0_s) v(done_s) v(copy_q) v(vinjl)
 let tend = tfirst + 200u
 let tread = tfirst - 1u
-tran 10n $&tend 0 1u uic
+tran 10n $&tend 0 10u uic
 set tranplot = $curplot
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 let cinj_ff = v(copy_q)[length(v(copy_q)) - 1]

@@ -304,13 +304,18 @@ peaks agreed within 0.004 mV. A 20 ns step limit made it worse (0.155 mV), and a
 of 1e-5 in place of 3e-4 brought it to 0.030 mV at the same run time. At 3e-4 the tolerance on the
 0.9 V of SH is 0.27 mV, larger than the spread that the row judges. hits_tt now runs at 1e-5.
 
-**Larger steps in the settle wait of hits_cal.** hits_cal spends about 8 minutes of CPU a run with
-its 1 us step limit, almost all in the 52 ms settle wait. A 10 us limit, with a 20 us sine on a node
-of its own holding the steps near 1 us while the channel is busy, cut that to 58 s and found the
-same code at tt. At 60 C it found code 9 against code 8, and the Icarus shim reported a time
-reversal at 52.48 ms: a 10 us step crossed into the paced part, ngspice rejected it after Icarus
-had advanced, and no bench can see that error. The bench keeps the 1 us limit, under which a
-rejected step always ends past the time that Icarus has reached.
+**Larger steps in the settle wait of hits_cal.** hits_cal spent about 8 minutes of CPU a run with
+its 1 us step limit, almost all in the 52 ms settle wait, and 34 runs of it did not fit in CI. A 10 us
+limit, with a 20 us sine on a node of its own holding the steps near 1 us while the channel is busy,
+cut a run to about 60 s and found the same code at tt. At 60 C it found code 9 against code 8, and
+the Icarus shim printed a time reversal at 52.48 ms: the sine was switched on by a condition in a
+B-source, which makes no breakpoint, so a 10 us step ran into the paced part, ngspice rejected it
+after Icarus had advanced, and signoff voided the run. The sine is now gated by PWL sources whose
+corners are breakpoints and which switch at its zero crossings. The runs at tt 60 C, ss and ff then
+printed no reversal and found codes 8, 8 and 8, the codes of the 1 us runs. Three of ten ss mismatch
+samples still printed a reversal at the controller's done edge, where the 20 us sine had let a step
+grow past 8/7 us before ngspice rejected it. With a 5 us sine the steps stay under 1 us in the paced
+parts, and the ten samples ran clean at about 75 s each.
 
 ## Sensor reset and supply rejection
 
