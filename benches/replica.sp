@@ -118,7 +118,7 @@ alter ig4 dc = 0
 * pull current out of G until M_f saturates, at both supply ends
 alter vsupply dc = 1.62
 alter vrstb dc = 1.62
-dc ig1 0 -80p -0.5p
+dc ig1 0 -80p -2p
 let vds = v(xnominal.amp) - v(xnominal.g)
 let pull_1v62 = 1
 meas dc pull_1v62 when vds = 0.15 cross = 1
@@ -130,7 +130,7 @@ let isat_pa_1v62 = -pull_1v62 / 1p
 set isat_1v62 = "$&isat_pa_1v62"
 alter vsupply dc = 1.98
 alter vrstb dc = 1.98
-dc ig1 0 -80p -0.5p
+dc ig1 0 -80p -2p
 let vds = v(xnominal.amp) - v(xnominal.g)
 let pull_1v98 = 1
 meas dc pull_1v98 when vds = 0.15 cross = 1
