@@ -800,3 +800,63 @@ C {devices/lab_pin.sym} 880 1820 0 0 {name=l177 sig_type=std_logic lab=VPF}
 C {devices/lab_pin.sym} 920 1790 0 1 {name=l178 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 1820 0 1 {name=l179 sig_type=std_logic lab=VDD}
 T {VPF decoupling} 940 1860 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 2150 0 0 {name=CWVBL
+value=5f
+m=1}
+C {devices/lab_pin.sym} 0 2120 0 1 {name=cwvbl1 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 0 2180 0 1 {name=cwvbl2 sig_type=std_logic lab=VSS}
+T {wire estimate, line across the channel} 40 2190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 450 2150 0 0 {name=CWVBN
+value=5f
+m=1}
+C {devices/lab_pin.sym} 450 2120 0 1 {name=cwvbn1 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 450 2180 0 1 {name=cwvbn2 sig_type=std_logic lab=VSS}
+T {wire estimate, line across the channel} 490 2190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 2150 0 0 {name=CWVBP
+value=5f
+m=1}
+C {devices/lab_pin.sym} 900 2120 0 1 {name=cwvbp1 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 900 2180 0 1 {name=cwvbp2 sig_type=std_logic lab=VSS}
+T {wire estimate, line across the channel} 940 2190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1350 2150 0 0 {name=CWVPI
+value=5f
+m=1}
+C {devices/lab_pin.sym} 1350 2120 0 1 {name=cwvpi1 sig_type=std_logic lab=VPI}
+C {devices/lab_pin.sym} 1350 2180 0 1 {name=cwvpi2 sig_type=std_logic lab=VSS}
+T {wire estimate, line across the channel} 1390 2190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 2150 0 0 {name=CWVNK
+value=5f
+m=1}
+C {devices/lab_pin.sym} 1800 2120 0 1 {name=cwvnk1 sig_type=std_logic lab=VNK}
+C {devices/lab_pin.sym} 1800 2180 0 1 {name=cwvnk2 sig_type=std_logic lab=VSS}
+T {wire estimate, line across the channel} 1840 2190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2250 2150 0 0 {name=CWVCP
+value=5f
+m=1}
+C {devices/lab_pin.sym} 2250 2120 0 1 {name=cwvcp1 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} 2250 2180 0 1 {name=cwvcp2 sig_type=std_logic lab=VSS}
+T {wire estimate, line across the channel} 2290 2190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2700 2150 0 0 {name=CWVCN
+value=5f
+m=1}
+C {devices/lab_pin.sym} 2700 2120 0 1 {name=cwvcn1 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 2700 2180 0 1 {name=cwvcn2 sig_type=std_logic lab=VSS}
+T {wire estimate, line across the channel} 2740 2190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3150 2150 0 0 {name=CWVPF
+value=5f
+m=1}
+C {devices/lab_pin.sym} 3150 2120 0 1 {name=cwvpf1 sig_type=std_logic lab=VPF}
+C {devices/lab_pin.sym} 3150 2180 0 1 {name=cwvpf2 sig_type=std_logic lab=VSS}
+T {wire estimate, line across the channel} 3190 2190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3600 2150 0 0 {name=CWPREF
+value=2f
+m=1}
+C {devices/lab_pin.sym} 3600 2120 0 1 {name=cwpref1 sig_type=std_logic lab=PREF}
+C {devices/lab_pin.sym} 3600 2180 0 1 {name=cwpref2 sig_type=std_logic lab=VSS}
+T {wire estimate} 3640 2190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4050 2150 0 0 {name=CWNREF
+value=2f
+m=1}
+C {devices/lab_pin.sym} 4050 2120 0 1 {name=cwnref1 sig_type=std_logic lab=NREF}
+C {devices/lab_pin.sym} 4050 2180 0 1 {name=cwnref2 sig_type=std_logic lab=VSS}
+T {wire estimate} 4090 2190 0 0 0.2 0.2 {}
