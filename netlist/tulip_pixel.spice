@@ -7,7 +7,7 @@ xbias VDD VSS VBL VBN VBP VPI VNK VCP VCN VPF bias
 xcsa VDD VSS SENSE OUT INJN RSTI RSTB VPI VNK VCP VCN VPF csa
 
 * shaper, trim and discriminator
-xshaper VDD VSS OUT SH VBL VBN VBP shaper
+xshaper VDD VSS OUT SH VBL VBN VBP VPF shaper
 xtdac VDD VSS T3I T2I T1I T0I T3B T2B T1B T0B IOP ION VBN VBP tdac
 xdisc VDD VSS SH VBL IOP ION VBN VBP DISCI disc
 
