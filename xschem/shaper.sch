@@ -14,11 +14,11 @@ C {ipin.sym} -400 -400 0 0 {name=p6 lab=VBN}
 C {ipin.sym} -400 -360 0 0 {name=p7 lab=VBP}
 C {ipin.sym} -400 -320 0 0 {name=p8 lab=VPF}
 T {NMOS pseudo-resistor CR-RC shaper with pole-zero cancellation} -400 -700 0 0 0.4 0.4 {}
-T {VBN is not used. The VBL sink is mirrored from VBP, since the injection switch kicks VBN.} -400 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -500 0 0 {name=CD model=cap_mim_m3_1 W=1.1 L=1.1 MF=157 spiceprefix=X}
+T {VBN is not used. The VBL sink is mirrored from VBP, as the replica source is.} -400 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -500 0 0 {name=CD model=cap_mim_m3_1 W=1.05 L=1.05 MF=170 spiceprefix=X}
 C {lab_pin.sym} 0 -530 0 0 {name=l1 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 0 -470 0 0 {name=l2 sig_type=std_logic lab=A}
-T {C_d, 157 units of the C_f geometry, so C_d / C_f holds over the cap corners} 40 -480 0 0 0.2 0.2 {}
+T {C_d 490 fF, 170 units of the C_f geometry, so C_d / C_f holds over the cap corners} 40 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -500 0 0 {name=CA model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -530 0 0 {name=l3 sig_type=std_logic lab=A}
 C {lab_pin.sym} 700 -470 0 0 {name=l4 sig_type=std_logic lab=VSS}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 1220 690 0 0 {name=l81 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 1220 750 0 0 {name=l82 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 720 0 0 {name=l83 sig_type=std_logic lab=VNS}
 C {lab_pin.sym} 1220 720 0 0 {name=l84 sig_type=std_logic lab=VSS}
-T {local diode, quiet against the kicks on VBN} 1240 740 0 0 0.2 0.2 {}
+T {local diode} 1240 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 560 0 0 {name=MN1 W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 1620 530 0 0 {name=l85 sig_type=std_logic lab=VBL}
 C {lab_pin.sym} 1620 590 0 0 {name=l86 sig_type=std_logic lab=N1}
