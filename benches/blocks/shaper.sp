@@ -10,7 +10,7 @@ VDD vdd0 0 {vdd}
 RDD vdd0 vdd 10
 VSS vss 0 0
 
-* bias stand-in, built as the bias block builds VBN, VBP and VBL
+* bias stand-in, built as the bias block builds VBN, VBP, VBL and VPF
 IBN vdd vbn 250n
 XBN vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 IBP vbp vss 250n
@@ -18,13 +18,18 @@ XBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58
 VBL0 vbl0 vss {vbl}
 RBL vbl0 vbl 100k
 CBL vbl vss 1p
+IPF vpf vss 6n
+XPF vpf vpf vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* amplifier stand-in, step of q/C_f with a 4 us decay behind 50 kohm
-BOUT out0 vss V=0.45 + {q}*1.602e-19/3e-15*min(max((time-3u)/2n,0),1)*exp(-max(time-3u,0)/4u)
+* amplifier stand-in, step of q/C_f behind 50 kohm
+* The decay follows a saturating M_f, whose current is I_sat (1 - exp(-V / U_T)), with a small-signal
+* time constant of 3 us, so that the shaper's replica of M_f has the shape that it cancels.
+.param ut=25.9m tauf=3u
+BOUT out0 vss V=0.45 + {ut}*ln(1 + (exp({q}*1.602e-19/3e-15/{ut}*min(max((time-3u)/2n,0),1)) - 1)*exp(-max(time-3u,0)/{tauf}))
 ROUT out0 out 50k
 
 * device under test
-XSH vdd vss out sh vbl vbn vbp shaper
+XSH vdd vss out sh vbl vbn vbp vpf shaper
 
 * next stage at mid code
 VT1 t1 vss {vdd}
