@@ -217,12 +217,12 @@ C {lab_pin.sym} 20 1830 0 0 {name=l138 sig_type=std_logic lab=A}
 C {lab_pin.sym} -20 1800 0 0 {name=l139 sig_type=std_logic lab=VGZ}
 C {lab_pin.sym} 20 1800 0 0 {name=l140 sig_type=std_logic lab=VSS}
 T {M_pz: 260 M_f units, R_pz C_d = R_f C_f with the series C_x and the swing at A} 40 1820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1800 0 0 {name=MRX W=0.42 L=1 model=nfet_01v8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1800 0 0 {name=MRX W=0.42 L=1 model=nfet_01v8 nf=1 mult=130 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 620 1770 0 0 {name=l141 sig_type=std_logic lab=X}
 C {lab_pin.sym} 620 1830 0 0 {name=l142 sig_type=std_logic lab=VBL}
 C {lab_pin.sym} 580 1800 0 0 {name=l143 sig_type=std_logic lab=VGZ}
 C {lab_pin.sym} 620 1800 0 0 {name=l144 sig_type=std_logic lab=VSS}
-T {DC level of X at VBL} 640 1820 0 0 0.2 0.2 {}
+T {130 M_f units hold X at VBL and empty C_x between pulses} 640 1820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1800 0 0 {name=CX1 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 1770 0 0 {name=l145 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1100 1830 0 0 {name=l146 sig_type=std_logic lab=X}
