@@ -90,8 +90,8 @@ C {lab_pin.sym} 1120 100 0 0 {name=l52 sig_type=std_logic lab=A}
 T {M_i: two strings of three units, body in its own p-well on A, gate VGI follows A, so the channel stays linear} 0 0 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 100 0 0 {name=CI model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 70 0 0 {name=l53 sig_type=std_logic lab=SH}
-C {lab_pin.sym} 1500 130 0 0 {name=l54 sig_type=std_logic lab=VBL}
-T {C_i 490 fF to VBL, the discriminator tail kick reaches SH and VBL alike} 1540 120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 130 0 0 {name=l54 sig_type=std_logic lab=VSS}
+T {C_i 490 fF to VSS, which keeps the supply rejection at the slow corner} 1540 120 0 0 0.2 0.2 {}
 C {capa.sym} 2100 100 0 0 {name=CWS m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 2100 70 0 0 {name=l55 sig_type=std_logic lab=SH}
 C {lab_pin.sym} 2100 130 0 0 {name=l56 sig_type=std_logic lab=VSS}
