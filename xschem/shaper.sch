@@ -189,7 +189,7 @@ C {lab_pin.sym} 420 1430 0 0 {name=l119 sig_type=std_logic lab=PF2}
 C {lab_pin.sym} 420 1490 0 0 {name=l120 sig_type=std_logic lab=VGZ}
 C {lab_pin.sym} 380 1460 0 0 {name=l121 sig_type=std_logic lab=VPF}
 C {lab_pin.sym} 420 1460 0 0 {name=l122 sig_type=std_logic lab=VDD}
-T {second pair, so VGZ settles in 10 ms} 440 1480 0 0 0.2 0.2 {}
+T {second pair, so VGZ settles in about 12 ms after power-up} 440 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1460 0 0 {name=MFR W=0.42 L=1 model=nfet_01v8 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 820 1430 0 0 {name=l123 sig_type=std_logic lab=VGZ}
 C {lab_pin.sym} 820 1490 0 0 {name=l124 sig_type=std_logic lab=VBL}
