@@ -114,8 +114,8 @@ moderate inversion with their bodies on VBL and the replica current as high as t
 ss_000C_1v62 allows.
 
 **M_i dominates the remaining nonlinearity.** With M_d replaced by a resistor, M_i alone gave 16.8%
-of peak-time movement, against 1.5% for M_d alone, because M_i's channel rises with SH. This is
-still open.
+of peak-time movement, against 1.5% for M_d alone, because M_i's channel rises with SH. M_i's
+gate now follows A, as described under "Pole-zero cancellation" below.
 
 **No headroom for the pfet_01v8 mirror at 1.62 V.** Its V_SG was 1.1 to 1.28 V. The mirror is now
 pfet_01v8_lvt, W = 6 um, L = 6 um.
@@ -151,13 +151,117 @@ ss_000C_1v62 failed at its first time point. The new replica diode was one nfet 
 same device that had stopped the bias. It is now two L = 10 um devices in series.
 
 **Peak past 2 us at the slow corner.** With the kickback gone, the 1620 e peak at ss_000C_1v62
-came at 2.06 us. M_d is now seven replica units and M_i four, which gives 1.24, 1.50 and 1.73 us at
+came at 2.06 us. M_d became seven replica units and M_i four, which gave 1.24, 1.50 and 1.73 us at
 ff, tt and ss.
 
 **Return too slow at the slow corner.** The first injection switch returned INJN at 0.6 nA into
 250 fF, and at ss the second of two 1620 e injections 36 us apart gave 6.1 mV at SH against 9.7 mV
 for the first. Longer limiters (about 2.5 nA) gave 4.6 us at ss, and the switched return under
 "Injection switch" later replaced them.
+
+### Pole-zero cancellation
+
+M_f saturates at I_sat, so a 1620 e step at OUT (about 83 mV at tt) decays at I_sat / C_f, while
+100 e decays exponentially with R_f C_f. Without a cancellation the 1620 e peak came 21.4, 19.3 and
+24.1% later than the 100 e peak at tt, ss and ff. The shaper now cancels the amplifier's pole with a
+scaled copy of M_f across C_d. The copy saturates as M_f does because its gate comes from the same
+VPF current:
+
+| Part | Devices | Purpose |
+|---|---|---|
+| M_pz | 260 M_f units (nfet_01v8, W = 0.42 um, L = 1 um), X to A | cancels the decay of OUT |
+| VGZ | 20 M_f units at I_sat each from two VPF pairs, about 5 pF MOS hold | M_pz's gate, at VBL + V_GS(I_sat) |
+| C_x | 5.1 pF, OUT to X | carries OUT to X, since OUT sits up to 0.2 V away from VBL |
+| MRX | 130 M_f units, X to VBL | hold X at VBL and empty C_x between pulses |
+| C_d | 170 units of C_f's 1.05 um geometry (490 fF) | keeps C_d / C_f over the cap corners |
+| M_i | two strings of three units, p-well on A, gate VGI | VGI is held at VGR through about 1 GOhm and follows A through the gate capacitance, so M_i stays linear |
+
+Node A is not a virtual ground. It takes about half of OUT's step through C_d against C_A (206 fF),
+so M_pz sees a smaller V_DS than M_f. M_pz therefore has 260 units where C_d / C_f alone would ask
+for 170, and the peak time then moves by 3 to 6% at the three corners. The mismatch that remains
+leaves charge on C_x after each pulse, which MRX removes (see the first note below).
+
+M_pz, MRX and the VGZ diode use mult on the kit's device. The kit divides a device's mismatch by the
+square root of mult, so a bank counts as the average of its units in the mismatch runs. M_i's p-well
+sits on A and needs its own isolated well when the shaper is drawn, and its junction to the deep
+n-well adds capacitance on A that the schematic does not carry.
+
+The figures below come from `signoff sim signoff/tulip_pixel.toml BENCH --corner C` on the
+extracted csa, with the other cells from their schematics.
+
+| Figure | Limit | tt_027C_1v80 | ss_000C_1v62 | ff_070C_1v98 |
+|---|---|---|---|---|
+| pulse.tpeak_spread_pct | at most 10 | 3.04 | 5.51 | 5.72 |
+| pulse.tpeak_us | 0.8 to 2.0 | 1.26 | 1.63 | 0.974 |
+| pulse.uv_per_e | | 8.77 | 7.48 | 9.75 |
+| noise.enc_e | at most 80 | 55.4 | 56.3 | 79.0 |
+| hits_tt.hit_pct, false_pct | 100, 0 | 100, 0 | 100, 0 | 100, 0 |
+| hits_tt.train_spread_mv | at most 0.1 | 0.0795 | 0.0631 | 0.0688 |
+| hits_tt.train_830_spread_mv | at most 0.1 | 0.0593 | 0.0530 | 0.0432 |
+| hits_tt.pedestal_e | at most 20 | 0.64 | 0.57 | 0.70 |
+| hits_tt.return_us | at most 30 | 0.0043 | 0.0047 | 0.0040 |
+| supply.e_per_mv | at most 10 | | 9.37 | |
+| block_shaper.tpeak_us | | 1.03 | 1.18 | 0.965 |
+
+The supply steps fired nothing at ss. Before the cancellation the gain was 9.14, 7.27 and
+11.28 uV/e, so it moved most at ff (down 14%). A mismatch run at tt without samples
+gives 420, 848 and 1199 e at codes 0, 8 and 15, and the 30-sample run at ff gives code 0 at 315 to
+665 e, code 15 at 1011 to 1565 e, steps of 46 to 68 e and a mid-code sigma of 102 e.
+
+VGZ charges its hold from 20 I_sat. In a 30 ms run of the start-up deck at tt, VGZ came within 1 mV
+of its operating point 11.4 ms after the supply ramp, VGI 13.6 ms after it, and X within 1 mV of VBL
+after 9.1 ms, inside the controller's SETTLE of 52 ms. The other corners were not run.
+
+At the crossing ss_000C_1v98 the pulse bench gives tpeak_100 0.818 us and tpeak 1.24 us, so the
+100 e peak is above 0.8 us again, but the peak time moves by 34%. There the low cap corner makes
+1620 e about 115 mV at OUT, the largest swing of any corner run, and the large pulses peak late, so
+the cancellation falls short for them. The other crossings were not rerun.
+
+The shaper bench builds VPF as the bias cell does (6 nA into a W = 8 um, L = 1 um pfet diode), and
+its amplifier stand-in decays as a saturating M_f with a small-signal time constant of 3 us, since
+M_pz is matched to that shape. Its peak times move by 4.1, 2.1 and 2.7% at tt, ss and ff.
+
+**The train of injections lost its peaks.** The first cut held X with two M_f units, and train read
+0.175 mV at tt (limit 0.1), with peaks of 15.61, 15.50, 15.46 and 15.43 mV. The charge that M_pz
+passes over an injection and its return does not net to zero, because M_pz sees OUT less A's swing
+while M_f sees all of OUT. The rest left C_x through M_pz and M_d with a time constant of about
+C_x (R_pz + R_d), 40 us, so each injection started below the last one's baseline. X is now held by
+130 M_f units. Their current follows M_f's own because VBL does not move, so it nets to zero over a
+pulse and drains C_x without adding charge. More units take more of the small pulses' cancelling
+current and move their peaks early, so the count trades linearity against the train.
+
+**A linear path on X made the train worse.** A string of four or seven moderate-inversion units
+from X to VBL, built like M_d, gave 0.24 and 0.29 mV at ss. Its current follows OUT, and OUT's area
+over an injection and its return is far from zero, because M_f returns the negative step quickly and
+the positive one at I_sat. The string therefore left more charge on C_x than it removed.
+
+**The supply rejection at the slow corner.** With C_i on VBL, supply.e_per_mv read 10.16 at ss
+(limit 10, 7.4 before the cancellation). The worst gain from VDD to SH - VBL was 0.079 V/V at
+63 kHz, where OUT carries 0.28 V/V of supply ripple, and the cancellation raises the shaper's gain
+below about 100 kHz. C_A on VBL raised the figure to 10.3 e/mV in a probe, and C_i on VSS lowered it
+to 9.4, so VBL's own ripple partly cancels OUT's at SH - VBL when SH does not follow VBL. C_i is now
+on VSS, and the bench gives 9.37 e/mV. Note that this costs ENC at ff, 79.0 e against 74.2 e with
+C_i on VBL, because VBL's noise now reaches SH - VBL (the shaper's VBL sink MN1 is the largest
+device share), so ENC has only 1 e of margin at ff.
+
+The probes for these notes were copies of the hits_tt deck on the extracted csa that inject 100, 830
+and 1620 e and then run the four-injection train, so their spread covers three charges. At
+ss_000C_1v62 they gave:
+
+| C_x | X held by | M_pz units | C_i to | Spread (%) | train_spread_mv | e_per_mv |
+|---|---|---|---|---|---|---|
+| 1.7 pF | 2 M_f units | 260 | VBL | 7.4 | 0.102 | |
+| 1.2 pF | 2 M_f units | 340 | VBL | 9.5 | 0.083 | |
+| 1.7 pF | 2 M_f units | 340 | VBL | 6.1 | 0.105 | |
+| 5.1 pF | 7 lvt units in series | 260 | VBL | 0.3 | 0.288 | |
+| 5.1 pF | 4 lvt units in series | 260 | VBL | 3.0 | 0.241 | |
+| 5.1 pF | 130 M_f units | 260 | VBL | 5.3 | 0.077 | |
+| 5.1 pF | 200 M_f units | 260 | VBL | 7.5 | 0.044 | 10.1 |
+| 5.1 pF | 260 M_f units | 260 | VBL | 9.6 | 0.024 | |
+| 10.2 pF (stacked) | 260 M_f units | 260 | VBL | 6.9 | 0.090 | |
+| 10.2 pF (stacked) | 390 M_f units | 260 | VBL | 12.9 | 0.068 | |
+| 5.1 pF | 130 M_f units, C_A on VBL | 260 | VBL | 5.4 | 0.066 | 10.3 |
+| 5.1 pF | 130 M_f units | 260 | VSS | 5.4 | 0.063 | 9.4 |
 
 ## Injection switch
 
@@ -477,7 +581,7 @@ level after about 12 ms. This is the open sensor reset of the startup row at ff_
 that leaves SENSE at its operating level would mend it. The block start-up bench carries a fixed
 0.2 pA and settles in 65 to 80 us.
 
-**Small pulses peak early at ss_000C_1v98 (open).** The channel's 100 e pulse peaks at 0.68 us,
+**Small pulses peak early at ss_000C_1v98 (mended).** The channel's 100 e pulse peaks at 0.68 us,
 under the 0.8 us limit, while 1620 e peaks at 1.31 us. At this crossing I_sat rises to 35.9 pA, so
 M_f's resistance falls to 0.79 GOhm, and the low cap corner takes C_f to 2.25 fF. The amplifier's
 decay R_f C_f is then 1.8 us, against 3.4 to 6.4 us at the other crossings, and the CR-RC shaper has
@@ -486,7 +590,8 @@ decay at I_sat / C_f and peak late, which is why the peak time moves by 48%. Wit
 set to 1.8 us and its bias to the 285 nA that the bias cell gives here, the shaper bench's 100 e
 peak moves from 0.99 to 0.75 us. A decay R_f C_f that holds over the corners, or a pole-zero
 cancellation in the shaper, would mend it. A longer shaping time alone has little room, since
-1620 e peaks at 1.73 us at ss_000C_1v62.
+1620 e peaks at 1.73 us at ss_000C_1v62. With the shaper's pole-zero cancellation (under "Shaper,
+discriminator, DAC and injection switch") the 100 e pulse peaks at 0.818 us here.
 
 **C_inj read low by the pulse bench at ss_000C_1v98.** The pulse bench's AC calibration gives
 2.96 fF where hits_tt and replica give 4.03 fF at the same crossing. The operating points agree
