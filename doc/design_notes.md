@@ -244,6 +244,14 @@ on VSS, and the bench gives 9.37 e/mV. Note that this costs ENC at ff, 79.0 e ag
 C_i on VBL, because VBL's noise now reaches SH - VBL (the shaper's VBL sink MN1 is the largest
 device share), so ENC has only 1 e of margin at ff.
 
+**ENC at ff rose from 59.4 to 79.0 e with the cancellation.** Without it, OUT's own decay R_f C_f
+acted as a further high-pass in front of the CR-RC and took out much of the low-frequency parallel
+noise. The cancellation removes that, as it must for a step-like OUT, so the parallel sources grow
+in electrons. In the noise bench at ff_070C_1v98 the sensor leakage's shot noise went from 24 to
+36 e and M_f's share from 24 to 36 e, while the gain fell from 10.7 to 9.3 uV/e. The 80 e row is
+still met, and the 60 e stretch row is missed at ff. At tt and ss, where the leakage is small, ENC
+is 55 to 56 e.
+
 The probes for these notes were copies of the hits_tt deck on the extracted csa that inject 100, 830
 and 1620 e and then run the four-injection train, so their spread covers three charges. At
 ss_000C_1v62 they gave:
