@@ -89,7 +89,7 @@ The channel netlist is `netlist/tulip_pixel.spice`. Its leaf cells are xschem sc
 |---|---|
 | `csa` | folded-cascode charge amplifier with a low-Vt input device, C_c, C_f, C_inj, M_f with its replica bias, reset switches, sensor bias diode on VSQ, filtered bias lines, output follower; drawn in `layout/csa.tcl` |
 | `bias` | beta-multiplier reference with start-up, the amplifier's bias lines, VBN and VBP units of 250 nA, baseline VBL |
-| `shaper` | C_d, pseudo-resistor strings M_d and M_i with a replica gate, C_i |
+| `shaper` | C_d, pseudo-resistor strings M_d and M_i with replica gates, C_i, and a pole-zero cancellation by M_pz, a scaled copy of M_f across C_d |
 | `tdac` | 15 unit current sinks in groups of 1, 2, 4 and 8, each group steered to IOP or ION |
 | `disc` | current-mirror first stage with cascodes, common-source second stage, output inverter |
 | `injsw` | two low-Vt PMOS switches: INJ high ties INJN to VINJL, INJ low returns it to VINJH |
