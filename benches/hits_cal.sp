@@ -37,7 +37,7 @@ Cpace pace 0 1p
 
 * Test injections after calibration, on the same INJ line
 * The tests start 5 us after calibration ends, one every 36 us: 1620 e twice, zero charge twice,
-* one step above 830 e (880 e) and two steps below (730 e), with the trim step of about 50 e, each
+* one step above 830 e (900 e) and two steps below (690 e), with the trim step of about 70 e, each
 * read for 4 us like the controller.
 Vtest test_src 0 pwl(0 0 {tfirst} 0 {tfirst + 2n} {vdd} {tfirst + 4u} {vdd} {tfirst + 4.002u} 0
 + {tfirst + 36u} 0 {tfirst + 36.002u} {vdd} {tfirst + 40u} {vdd} {tfirst + 40.002u} 0
@@ -79,8 +79,8 @@ Rcopy copy_q 0 1e18
 
 * Test-pulse low level in real electrons, as kilo-electrons on sched: 830 e during calibration
 Vsched sched 0 pwl(0 0.83 {tfirst - 2u} 0.83 {tfirst - 1.999u} 1.62 {tfirst + 70u} 1.62
-+ {tfirst + 70.001u} 0 {tfirst + 142u} 0 {tfirst + 142.001u} 0.88 {tfirst + 178u} 0.88
-+ {tfirst + 178.001u} 0.73)
++ {tfirst + 70.001u} 0 {tfirst + 142u} 0 {tfirst + 142.001u} 0.90 {tfirst + 178u} 0.90
++ {tfirst + 178.001u} 0.69)
 Binjl vinjl_src 0 V = 1.2 - v(sched) * 1000 * 1.602e-19 / (max(v(copy_q), 0.1) * 1e-15)
 
 .control

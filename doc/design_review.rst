@@ -231,9 +231,9 @@ with further AC and transient runs of the same decks. The cases below came from 
    * - R28
      - Codes 0 and 1 left DISC high with no charge, and the trim step was at least 108 e.
      - degrades dispersion after trim
-     - The threshold current is built in ``tdac`` from ten and a half copies of the DAC's own
-       reference, so it follows the units over the corners. Mid code reads 833 e at tt, and the
-       step is about 50 e.
+     - The threshold current is built in ``tdac`` from nine copies of the DAC's own reference, so
+       it follows the units over the corners. The step is about 70 e, and codes 0 and 15 sit
+       about equally far from 830 e at the extremes of the 30 samples.
      - Bench ``mismatch`` on 30 fixed-seed samples a corner: rows ``trim_low`` (code 0 at most
        830 e), ``trim_high`` (code 15 at least 830 e) and ``trim_step`` (at most 100 e).
    * - R29

@@ -30,7 +30,7 @@ C {lab_pin.sym} 20 -370 0 0 {name=l19 sig_type=std_logic lab=B1}
 C {lab_pin.sym} -20 -340 0 0 {name=l20 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 -310 0 0 {name=l21 sig_type=std_logic lab=B2}
 C {lab_pin.sym} 20 -340 0 0 {name=l22 sig_type=std_logic lab=VDD}
-T {four VBP units in series, 62.5 nA} 40 -320 0 0 0.2 0.2 {}
+T {three VBP units in series, 83 nA} 40 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -340 0 0 {name=MD1 W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 420 -370 0 0 {name=l23 sig_type=std_logic lab=VBU}
 C {lab_pin.sym} 380 -340 0 0 {name=l24 sig_type=std_logic lab=VBU}
@@ -287,7 +287,7 @@ C {lab_pin.sym} 2820 490 0 0 {name=l223 sig_type=std_logic lab=U15B}
 C {lab_pin.sym} 2780 520 0 0 {name=l224 sig_type=std_logic lab=VBU}
 C {lab_pin.sym} 2820 550 0 0 {name=l225 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 520 0 0 {name=l226 sig_type=std_logic lab=VSS}
-T {15 unit sources, 24 um2 each, about 3.0 nA} 0 750 0 0 0.25 0.25 {}
+T {15 unit sources, 24 um2 each, about 4.0 nA} 0 750 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -50 0 0 {name=MSP0 W=1 L=0.5 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 20 -80 0 0 {name=l227 sig_type=std_logic lab=IOP}
 C {lab_pin.sym} -20 -50 0 0 {name=l228 sig_type=std_logic lab=T0}
@@ -329,13 +329,8 @@ C {lab_pin.sym} 1380 -50 0 0 {name=l256 sig_type=std_logic lab=T3B}
 C {lab_pin.sym} 1420 -20 0 0 {name=l257 sig_type=std_logic lab=G3}
 C {lab_pin.sym} 1420 -50 0 0 {name=l258 sig_type=std_logic lab=VSS}
 T {bit high steers its group to IOP and raises the threshold} 0 -130 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -500 0 0 {name=MB3 W=2 L=4 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 220 -530 0 0 {name=l301 sig_type=std_logic lab=B2}
-C {lab_pin.sym} 180 -500 0 0 {name=l302 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 220 -470 0 0 {name=l303 sig_type=std_logic lab=B3}
-C {lab_pin.sym} 220 -500 0 0 {name=l304 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -340 0 0 {name=MB4 W=2 L=4 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 220 -370 0 0 {name=l305 sig_type=std_logic lab=B3}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -340 0 0 {name=MB3 W=2 L=4 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 220 -370 0 0 {name=l305 sig_type=std_logic lab=B2}
 C {lab_pin.sym} 180 -340 0 0 {name=l306 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 220 -310 0 0 {name=l307 sig_type=std_logic lab=VBU}
 C {lab_pin.sym} 220 -340 0 0 {name=l308 sig_type=std_logic lab=VDD}
@@ -384,7 +379,7 @@ C {lab_pin.sym} 3420 -370 0 0 {name=l341 sig_type=std_logic lab=IOP}
 C {lab_pin.sym} 3380 -340 0 0 {name=l342 sig_type=std_logic lab=VBU}
 C {lab_pin.sym} 3420 -310 0 0 {name=l343 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3420 -340 0 0 {name=l344 sig_type=std_logic lab=VSS}
-T {threshold sink: ten diode copies and a half copy, 31.5 units, about 94 nA, so mid code sits near 830 e at tt} 1800 -240 0 0 0.25 0.25 {}
+T {threshold sink: nine diode copies, 27 units, about 107 nA, so that codes 0 and 15 bracket 830 e with equal margins over mismatch} 1800 -240 0 0 0.25 0.25 {}
 C {capa.sym} 1800 -560 0 0 {name=CWP m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1800 -590 0 0 {name=l345 sig_type=std_logic lab=IOP}
 C {lab_pin.sym} 1800 -530 0 0 {name=l346 sig_type=std_logic lab=VSS}
@@ -409,18 +404,3 @@ C {lab_pin.sym} 1620 -370 0 0 {name=l401 sig_type=std_logic lab=VBU}
 C {lab_pin.sym} 1580 -340 0 0 {name=l402 sig_type=std_logic lab=VBU}
 C {lab_pin.sym} 1620 -310 0 0 {name=l403 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 -340 0 0 {name=l404 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 -340 0 0 {name=MTH10 W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 3620 -370 0 0 {name=l405 sig_type=std_logic lab=IOP}
-C {lab_pin.sym} 3580 -340 0 0 {name=l406 sig_type=std_logic lab=VBU}
-C {lab_pin.sym} 3620 -310 0 0 {name=l407 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3620 -340 0 0 {name=l408 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3800 -340 0 0 {name=MTH11a W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 3820 -370 0 0 {name=l501 sig_type=std_logic lab=IOP}
-C {lab_pin.sym} 3780 -340 0 0 {name=l502 sig_type=std_logic lab=VBU}
-C {lab_pin.sym} 3820 -310 0 0 {name=l503 sig_type=std_logic lab=TH11}
-C {lab_pin.sym} 3820 -340 0 0 {name=l504 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3800 -180 0 0 {name=MTH11b W=2 L=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 3820 -210 0 0 {name=l505 sig_type=std_logic lab=TH11}
-C {lab_pin.sym} 3780 -180 0 0 {name=l506 sig_type=std_logic lab=VBU}
-C {lab_pin.sym} 3820 -150 0 0 {name=l507 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3820 -180 0 0 {name=l508 sig_type=std_logic lab=VSS}

@@ -142,7 +142,7 @@ on 10 fixed-seed mismatch samples, and `mismatch` on 30 samples at each corner.
 | pulse | injections of 100 to 1620 e, peak and peak time at SH |
 | power | idle supply current from a transient |
 | hits_tt | 1620 e, 830 e and zero-charge injections at mid code, train spread, pedestal, return of INJN |
-| hits_cal | `tulip_cal` in Icarus through d_cosim, power-up calibration, then 1620 e, zero, 880 e and 730 e |
+| hits_cal | `tulip_cal` in Icarus through d_cosim, power-up calibration, then 1620 e, zero, 900 e and 690 e |
 | replica | M_f's resistance with twice the input device current |
 | supply | AC gain from VDD to SH - VBL, and 20 mV supply steps with zero charge |
 | mismatch | threshold at codes 0, 8 and 15 by a charge search with isolated injections |

@@ -352,6 +352,20 @@ mismatch, mid code reads 833 e at tt. Over the 30 samples it averages 840, 906 a
 and ff, the step averages 50, 53 and 48 e, and codes 0 and 15 stay between 165 and 705 e and
 between 987 and 1577 e.
 
+**Code 15 under 830 e on a new draw.** Every change to a netlist reorders the mismatch draws, so
+the 30 samples of a corner are a fresh set after each edit. With the shaper's pole-zero
+cancellation, sample 23 at ss_000C_1v62 read 502 e at code 8 with a step of only 37 e, and code 15
+came to 760 e. The old range covered about 7 steps of 50 e above mid code, about 2.8 sigma at ss.
+A step 1.4 times larger with the same mid code (five reference diodes) then put code 0 below zero
+charge in two other samples, so DISC was high at rest and the search could not bracket. Moving the
+range up and widening it together is what covers both tails: from the 90 samples of that run, the
+thresholds at other unit and sink currents were predicted from each sample's own code 0 and code 15,
+and a reference of three VBP units in series (83 nA, units of about 4.0 nA) with a sink of nine
+diode copies (27 units) gave the most even margins. On a new draw, codes 0 and 15 then read 130 to
+595 e and 949 to 1637 e at ss with steps of 49 to 78 e, and 275 to 640 e and 1232 to 1863 e at ff
+with steps of 60 to 88 e. The code that brings the threshold to 830 e is now about 5 or 6 rather
+than 8, and hits_cal brackets the found threshold with 900 e and 690 e.
+
 **Pre-trim spread of 159 e.** The first 10-sample run gave a mid-code sigma of 159 e at tt, almost
 all from 1.4 mV rms of discriminator offset: 1.06 mV from the 20 um2 input pair and 0.93 mV from
 the 32 um2 low-Vt mirror. The pair is now 51 um2 (W = 32 um, L = 1.6 um, the same W/L) and the
