@@ -345,26 +345,12 @@ samples by a charge search with isolated injections, in real electrons from the 
 **Trim DAC off centre.** The threshold sink was 100 nA from VBN in the discriminator, and the 15
 units were 6.9 nA each from VBP. Code 0 put the threshold below zero charge at tt and ff, so DISC
 stayed high, and the step was 105 to 120 e. The two sources also scaled differently over the
-corners, so mid code read 1004 e at ss against 780 e at ff. The threshold sink is now in `tdac` as
-ten and a half copies of the unit reference diode, so it follows the units. The reference is four
-VBP units in series (62.5 nA) into seven diodes, which gives units of about 3.0 nA. Without
-mismatch, mid code reads 833 e at tt. Over the 30 samples it averages 840, 906 and 828 e at tt, ss
-and ff, the step averages 50, 53 and 48 e, and codes 0 and 15 stay between 165 and 705 e and
-between 987 and 1577 e.
-
-**Code 15 under 830 e on a new draw.** Every change to a netlist reorders the mismatch draws, so
-the 30 samples of a corner are a fresh set after each edit. With the shaper's pole-zero
-cancellation, sample 23 at ss_000C_1v62 read 502 e at code 8 with a step of only 37 e, and code 15
-came to 760 e. The old range covered about 7 steps of 50 e above mid code, about 2.8 sigma at ss.
-A step 1.4 times larger with the same mid code (five reference diodes) then put code 0 below zero
-charge in two other samples, so DISC was high at rest and the search could not bracket. Moving the
-range up and widening it together is what covers both tails: from the 90 samples of that run, the
-thresholds at other unit and sink currents were predicted from each sample's own code 0 and code 15,
-and a reference of three VBP units in series (83 nA, units of about 4.0 nA) with a sink of nine
-diode copies (27 units) gave the most even margins. On a new draw, codes 0 and 15 then read 130 to
-595 e and 949 to 1637 e at ss with steps of 49 to 78 e, and 275 to 640 e and 1232 to 1863 e at ff
-with steps of 60 to 88 e. The code that brings the threshold to 830 e is now about 5 or 6 rather
-than 8, and hits_cal brackets the found threshold with 900 e and 690 e.
+corners, so mid code read 1004 e at ss against 780 e at ff. The threshold sink was moved into `tdac`
+as ten and a half copies of the unit reference diode, so it follows the units. The reference was
+four VBP units in series (62.5 nA) into seven diodes, which gave units of about 3.0 nA. Without
+mismatch, mid code read 833 e at tt. Over the 30 samples it averaged 840, 906 and 828 e at tt, ss
+and ff, the step averaged 50, 53 and 48 e, and codes 0 and 15 stayed between 165 and 705 e and
+between 987 and 1577 e. The counts changed later (see the last note of this section).
 
 **Pre-trim spread of 159 e.** The first 10-sample run gave a mid-code sigma of 159 e at tt, almost
 all from 1.4 mV rms of discriminator offset: 1.06 mV from the 20 um2 input pair and 0.93 mV from
@@ -403,6 +389,20 @@ SH by 1.5 mV before the injection, so that code read 1228 e against 1062 e at co
 tolerance read the SH peak of a 1000 e injection 3.8% high at tt (9.54 mV against 9.18 mV at
 reltol 1e-4 and 1e-5). The bench runs at reltol = 1e-4 with an 80 ns step limit, which reads that
 peak within 0.1%.
+
+**Code 15 under 830 e on a new draw.** Every change to a netlist reorders the mismatch draws, so
+the 30 samples of a corner are a fresh set after each edit. With the shaper's pole-zero
+cancellation, sample 23 at ss_000C_1v62 read 502 e at code 8 with a step of only 37 e, and code 15
+came to 760 e. The old range covered about 7 steps of 50 e above mid code, about 2.8 sigma at ss.
+A step 1.4 times larger with the same mid code (five reference diodes) then put code 0 below zero
+charge in two other samples, so DISC was high at rest and the search could not bracket. Moving the
+range up and widening it together is what covers both tails: from the 90 samples of that run, the
+thresholds at other unit and sink currents were predicted from each sample's own code 0 and code 15,
+and a reference of three VBP units in series (83 nA, units of about 4.0 nA) with a sink of nine
+diode copies (27 units) gave the most even margins. On a new draw, codes 0 and 15 then read 130 to
+595 e and 949 to 1637 e at ss with steps of 49 to 78 e, and 275 to 640 e and 1232 to 1863 e at ff
+with steps of 60 to 88 e. The code that brings the threshold to 830 e is now about 5 or 6 rather
+than 8, and hits_cal brackets the found threshold with 900 e and 690 e.
 
 ## Layout notes
 
