@@ -5,8 +5,8 @@ hits_tt bench: 1620 e, 830 e and zero-charge injections at mid code
 .param vdd=1.8 period=36u
 
 * Tight charge tolerance, since the default 10 fC lets a 100 ns step misplace switch charge, and a
-* relative tolerance of 1e-5, since 3e-4 of the 0.9 V on SH is 0.27 mV against the 0.1 mV of train
-.option chgtol=1e-17 reltol=1e-5
+* relative tolerance of 3e-5, since 3e-4 of the 0.9 V on SH is 0.27 mV against the 0.1 mV of train
+.option chgtol=1e-17 reltol=3e-5
 
 * Test-pulse low level, set from the measured C_inj
 Vinjl vinjl_src 0 dc {vinjh} ac 0 pwl(0 {vinjh} 1 {vinjh})

@@ -428,7 +428,11 @@ print such a miss as "miss:" and give the row a failing value (999 us, 9999 us o
 alternated between 18.60 and 18.72 mV, so train read 0.122 mV against 0.1 mV, while the 830 e
 peaks agreed within 0.004 mV. A 20 ns step limit made it worse (0.155 mV), and a relative tolerance
 of 1e-5 in place of 3e-4 brought it to 0.030 mV at the same run time. At 3e-4 the tolerance on the
-0.9 V of SH is 0.27 mV, larger than the spread that the row judges. hits_tt now runs at 1e-5.
+0.9 V of SH is 0.27 mV, larger than the spread that the row judges. At 1e-5, though, the operating
+point of the channel failed at the crossing ss_000C_1v98, and ngspice's transient fallback left the
+filtered bias lines of csa near 0 V, so that crossing read a pedestal of 511952 e. hits_tt now runs
+at 3e-5, where that operating point converges and the train rows read 0.070 to 0.078 mV (1620 e) and
+0.044 to 0.085 mV (830 e) at the three corners, with the shaper's pole-zero cancellation in place.
 
 **Larger steps in the settle wait of hits_cal.** hits_cal spent about 8 minutes of CPU a run with
 its 1 us step limit, almost all in the 52 ms settle wait, and 34 runs of it did not fit in CI. A 10 us
