@@ -212,10 +212,11 @@ VGZ charges its hold from 20 I_sat. In a 30 ms run of the start-up deck at tt, V
 of its operating point 11.4 ms after the supply ramp, VGI 13.6 ms after it, and X within 1 mV of VBL
 after 9.1 ms, inside the controller's SETTLE of 52 ms. The other corners were not run.
 
-At the crossing ss_000C_1v98 the pulse bench gives tpeak_100 0.818 us and tpeak 1.24 us, so the
-100 e peak is above 0.8 us again, but the peak time moves by 34%. There the low cap corner makes
-1620 e about 115 mV at OUT, the largest swing of any corner run, and the large pulses peak late, so
-the cancellation falls short for them. The other crossings were not rerun.
+A first crossing run at ss_000C_1v98, with the bias lines still without wire estimates, gave
+tpeak_100 0.818 us and a peak time that moved by 34%. The whole crossing run of the section
+"Crossings", made later with the bias wire estimates and the wider trim DAC, gives tpeak_100
+0.910 us there and a movement of 4.6%, and 0.9 to 3.0% at the other three crossings. That run was
+not repeated at the earlier netlist, so the cause of the difference has not been isolated.
 
 The shaper bench builds VPF as the bias cell does (6 nA into a W = 8 um, L = 1 um pfet diode), and
 its amplifier stand-in decays as a saturating M_f with a small-signal time constant of 3 us, since
@@ -521,85 +522,84 @@ for that reason.
 
 ### Results
 
-Every figure comes from the schematic netlists with the cells of commit 7f9c5c8. The block benches,
-startup, pulse and replica ran in one `make crossings` on 2026-12-21 (1796 s of wall time, 3507 s of
-CPU). The hits_tt bench and the row tpeak_100 were added after it and ran with `signoff sim
-crossings/crossings.toml pulse hits_tt -j 2` on 2026-12-22 (309 s of CPU), which gave the same pulse
-figures. The block injsw bench and hits_tt ran again on 2026-12-22 with the switch of the section
-"Injection switch", one `signoff sim crossings/crossings.toml BENCH --corner C` a crossing, and their
-rows in the table come from those runs. A figure in bold misses its limit.
+Every figure comes from the schematic netlists, with the shaper's pole-zero cancellation and the
+trim DAC of the section "Trim range and mismatch". The block benches, startup, pulse and replica ran
+in one `make crossings` on 2026-12-22 at commit dbe63fe (29 min of wall time, 58 min of CPU, two
+simulations at a time). hits_tt ran again after its relative tolerance moved to 3e-5, with
+`signoff sim crossings/crossings.toml hits_tt -j 2` at commit f5b06c6, and its rows in the table
+come from that run. A figure in bold misses its limit.
 
 | Figure | Limit | ss_000C_1v98 | ff_070C_1v62 | tt_000C_1v62 | tt_070C_1v62 |
 |---|---|---|---|---|---|
-| block_csa_loop.pm_deg | at least 55 | 70.2 | 71.0 | 71.0 | 72.2 |
-| block_csa_loop.ugf_mhz |  | 15.5 | 14.7 | 14.5 | 14.4 |
-| block_csa_startup.settle_us | at most 100 | 65.0 | 73.7 | 70.2 | 79.7 |
-| startup.vbl_v | at most 0.85 | 0.839 | 0.723 | 0.773 | 0.778 |
-| startup.settle_us | at most 100 | 57.5 | **9999** | 70.1 | **9999** |
-| replica.rf_1x_gohm |  | 0.79 | 1.63 | 1.11 | 1.79 |
-| replica.rf_ratio | 0.8 to 1.2 | 1.00 | 1.02 | 1.00 | 1.01 |
-| replica.rf_ratio_fixed |  | 3.15 | 3.22 | 3.18 | 3.19 |
-| replica.isat_pa_1v62 |  | 34.4 | 19.3 | 24.5 | 18.0 |
-| replica.isat_pa_1v98 |  | 35.9 | 19.9 | 25.6 | 18.6 |
-| replica.gain_uv_per_e |  | 71.3 | 40.6 | 52.8 | 52.4 |
-| replica.cf_eff_ff |  | 2.25 | 3.94 | 3.04 | 3.06 |
-| block_shaper.peak_mv_100 |  | 1.02 | 1.05 | 1.05 | 1.03 |
-| block_shaper.tpeak_us_100 | 0.8 to 2.0 | 0.991 | 1.16 | 1.02 | 1.14 |
-| block_shaper.peak_mv_400 |  | 4.09 | 4.18 | 4.18 | 4.10 |
-| block_shaper.tpeak_us_400 |  | 1.00 | 1.18 | 1.04 | 1.15 |
-| block_shaper.peak_mv_830 |  | 8.54 | 8.69 | 8.69 | 8.52 |
-| block_shaper.tpeak_us_830 |  | 1.02 | 1.18 | 0.966 | 1.16 |
-| block_shaper.uv_per_e |  | 10.3 | 10.5 | 10.5 | 10.3 |
-| block_shaper.peak_mv_1200 |  | 12.1 | 12.4 | 12.4 | 12.1 |
-| block_shaper.tpeak_us_1200 |  | 1.07 | 1.24 | 1.10 | 1.21 |
-| block_shaper.peak_mv_1620 |  | 16.3 | 16.6 | 16.7 | 16.3 |
-| block_shaper.tpeak_us_1620 | 0.8 to 2.0 | 1.08 | 1.26 | 1.11 | 1.23 |
-| block_shaper.rep_vds_mv |  | 529 | 215 | 158 | 180 |
-| pulse.cinj_ff |  | 2.96 | 6.41 | 5.12 | 5.12 |
-| pulse.peak_mv_100 |  | 1.62 | 0.75 | 1.01 | 1.04 |
-| pulse.peak_mv_400 |  | 5.79 | 2.92 | 3.50 | 3.71 |
-| pulse.peak_mv_830 |  | 12.6 | 6.09 | 7.39 | 7.69 |
-| pulse.peak_mv_1200 |  | 18.8 | 8.94 | 10.9 | 11.2 |
-| pulse.peak_mv_1620 |  | 26.0 | 12.2 | 15.0 | 15.4 |
-| pulse.tpeak_us_100 | 0.8 to 2.0 | **0.684** | 1.33 | 0.831 | 0.957 |
-| pulse.tpeak_us_400 |  | 0.89 | 1.47 | 1.12 | 1.28 |
-| pulse.tpeak_us_830 |  | 1.09 | 1.56 | 1.24 | 1.40 |
-| pulse.tpeak_us_1200 |  | 1.20 | 1.60 | 1.39 | 1.51 |
-| pulse.uv_per_e |  | 15.2 | 7.34 | 8.91 | 9.26 |
-| pulse.tpeak_spread_pct |  | 47.7 | 22.7 | 44.1 | 40.0 |
-| pulse.tpeak_us | 0.8 to 2.0 | 1.31 | 1.72 | 1.49 | 1.59 |
-| block_disc.thr_mv_0 |  | -0.744 | -0.559 | -0.695 | -1.11 |
-| block_disc.thr_mv_8 |  | 6.75 | 8.80 | 6.73 | 8.24 |
-| block_disc.idd_disc_ua |  | 2.05 | 2.09 | 2.06 | 2.09 |
-| block_disc.idd_tdac_ua |  | 0.123 | 0.126 | 0.123 | 0.125 |
-| block_disc.thr_mv_15 |  | 13.4 | 17.1 | 13.3 | 16.6 |
-| block_disc.step_mv | at least 0 | 0.942 | 1.18 | 0.934 | 1.18 |
-| block_disc.thr_dc_mv_0 |  | -0.811 | -0.572 | -0.749 | -1.15 |
-| block_disc.thr_dc_mv_8 |  | 6.67 | 8.79 | 6.67 | 8.21 |
-| block_disc.gain_db | at least 60 | 91.5 | 71.8 | 88.7 | 82.9 |
-| block_disc.thr_dc_mv_15 |  | 13.3 | 17.1 | 13.3 | 16.5 |
+| block_csa_loop.pm_deg | at least 55 | 73.0 | 75.4 | 74.1 | 75.8 |
+| block_csa_loop.ugf_mhz |  | 18.5 | 17.7 | 17.5 | 17.2 |
+| block_csa_startup.settle_us | at most 100 | 64.9 | 70.2 | 65.5 | 69.4 |
+| startup.vbl_v | at most 0.85 | 0.841 | 0.720 | 0.774 | 0.777 |
+| startup.settle_us | at most 100 | 56.5 | **9999** | 55.6 | **9999** |
+| replica.rf_1x_gohm |  | 0.770 | 1.61 | 1.09 | 1.76 |
+| replica.rf_ratio | 0.8 to 1.2 | 0.999 | 1.02 | 1.00 | 1.01 |
+| replica.rf_ratio_fixed |  | 3.13 | 3.14 | 3.12 | 3.12 |
+| replica.isat_pa_1v62 |  | 35.3 | 18.9 | 24.7 | 18.1 |
+| replica.isat_pa_1v98 |  | 36.8 | 19.8 | 25.9 | 18.5 |
+| replica.gain_uv_per_e |  | 77.6 | 43.1 | 56.5 | 56.5 |
+| replica.cf_eff_ff |  | 2.07 | 3.72 | 2.83 | 2.84 |
+| block_shaper.peak_mv_100 |  | 1.12 | 1.29 | 1.19 | 1.17 |
+| block_shaper.tpeak_us_100 | 0.8 to 2.0 | 1.30 | 1.03 | 1.01 | 1.00 |
+| block_shaper.peak_mv_400 |  | 4.41 | 5.15 | 4.73 | 4.57 |
+| block_shaper.tpeak_us_400 |  | 1.30 | 1.07 | 1.02 | 1.03 |
+| block_shaper.peak_mv_830 |  | 9.11 | 11.2 | 10.1 | 9.87 |
+| block_shaper.tpeak_us_830 |  | 1.20 | 1.12 | 1.02 | 1.08 |
+| block_shaper.uv_per_e |  | 11.0 | 13.5 | 12.2 | 11.9 |
+| block_shaper.peak_mv_1200 |  | 13.1 | 16.6 | 14.8 | 14.7 |
+| block_shaper.tpeak_us_1200 |  | 1.08 | 1.14 | 0.992 | 1.09 |
+| block_shaper.peak_mv_1620 |  | 17.7 | 23.0 | 20.4 | 20.3 |
+| block_shaper.tpeak_us_1620 | 0.8 to 2.0 | 1.02 | 1.17 | 0.991 | 1.11 |
+| block_shaper.rep_vds_mv |  | 529 | 265 | 207 | 229 |
+| pulse.cinj_ff |  | 4.03 | 6.41 | 5.12 | 5.12 |
+| pulse.peak_mv_100 |  | 0.891 | 0.827 | 0.869 | 0.941 |
+| pulse.peak_mv_400 |  | 3.77 | 3.33 | 3.56 | 3.80 |
+| pulse.peak_mv_830 |  | 8.38 | 7.05 | 7.70 | 8.11 |
+| pulse.peak_mv_1200 |  | 12.7 | 10.4 | 11.6 | 12.0 |
+| pulse.peak_mv_1620 |  | 17.8 | 14.4 | 16.2 | 16.6 |
+| pulse.tpeak_us_100 | 0.8 to 2.0 | 0.910 | 1.56 | 1.24 | 1.30 |
+| pulse.tpeak_us_400 |  | 0.879 | 1.54 | 1.21 | 1.29 |
+| pulse.tpeak_us_830 |  | 0.899 | 1.53 | 1.20 | 1.29 |
+| pulse.tpeak_us_1200 |  | 0.914 | 1.52 | 1.21 | 1.30 |
+| pulse.uv_per_e |  | 10.1 | 8.50 | 9.28 | 9.78 |
+| pulse.tpeak_spread_pct |  | 4.64 | 2.49 | 2.96 | 0.856 |
+| pulse.tpeak_us | 0.8 to 2.0 | 0.921 | 1.53 | 1.21 | 1.30 |
+| block_disc.thr_mv_0 |  | 2.71 | 3.70 | 2.73 | 3.37 |
+| block_disc.thr_mv_8 |  | 6.99 | 9.19 | 7.00 | 8.86 |
+| block_disc.idd_disc_ua |  | 2.02 | 2.05 | 2.01 | 2.05 |
+| block_disc.idd_tdac_ua |  | 0.0824 | 0.0847 | 0.0825 | 0.0845 |
+| block_disc.thr_mv_15 |  | 10.8 | 14.0 | 10.8 | 13.7 |
+| block_disc.step_mv | at least 0 | 0.536 | 0.690 | 0.535 | 0.689 |
+| block_disc.thr_dc_mv_0 |  | 2.63 | 3.67 | 2.65 | 3.31 |
+| block_disc.thr_dc_mv_8 |  | 6.89 | 9.15 | 6.91 | 8.79 |
+| block_disc.gain_db | at least 60 | 91.4 | 75.6 | 89.5 | 86.1 |
+| block_disc.thr_dc_mv_15 |  | 10.7 | 14.0 | 10.7 | 13.7 |
 | block_injsw.zero_kick_mv | -0.5 to 0.5 | 0 | 0 | 0 | 0 |
 | block_injsw.kick_mv | -0.5 to 0.5 | 0 | 0 | 0 | 0 |
-| block_injsw.ret_us | at most 30 | 0.0041 | 0.0040 | 0.0042 | 0.0041 |
-| block_injsw.ret_us_1620 | at most 30 | 0.0041 | 0.0040 | 0.0042 | 0.0042 |
+| block_injsw.ret_us | at most 30 | 0.0041 | 0.004 | 0.0042 | 0.0041 |
+| block_injsw.ret_us_1620 | at most 30 | 0.0041 | 0.004 | 0.0042 | 0.0042 |
 | hits_tt.cinj_ff |  | 4.03 | 6.41 | 5.12 | 5.12 |
 | hits_tt.hit_pct | at least 100 | 100 | 100 | 100 | 100 |
 | hits_tt.false_pct | at most 0 | 0 | 0 | 0 | 0 |
-| hits_tt.train_spread_mv | at most 0.1 | 0.0370 | 0.0264 | 0.0563 | 0.0260 |
-| hits_tt.train_830_spread_mv | at most 0.1 | 0.0059 | 0.0689 | 0.0260 | 0.0481 |
-| hits_tt.pedestal_e | at most 20 | 1.72 | 3.85 | 1.21 | 3.57 |
-| hits_tt.return_us | at most 30 | 0.0042 | 0.0041 | 0.0043 | 0.0043 |
+| hits_tt.train_spread_mv | at most 0.1 | **0.158** | 0.0510 | **0.125** | 0.0702 |
+| hits_tt.train_830_spread_mv | at most 0.1 | 0.0091 | 0.0424 | 0.0400 | 0.0475 |
+| hits_tt.pedestal_e | at most 20 | 0.803 | 1.90 | 0.821 | 4.16 |
+| hits_tt.return_us | at most 30 | 0.0043 | 0.0041 | 0.0043 | 0.0043 |
 
-The discriminator bench takes 530 to 720 s a crossing, almost all of it in its three static sweeps.
-The other benches take 1 to 3 s (csa loop, csa start-up, injsw), 9 to 12 s (startup), 12 to 18 s
-(shaper), 25 to 51 s (pulse), 33 to 44 s (hits_tt) and 130 to 220 s (replica), single-threaded on a
-shared machine.
+The discriminator bench takes 610 to 770 s a crossing, almost all of it in its three static sweeps.
+The other benches take 1 to 3 s (csa loop, csa start-up, injsw), 7 to 9 s (startup), 14 to 16 s
+(shaper), 18 to 23 s (pulse), 40 to 62 s (hits_tt) and 37 to 73 s (replica) of wall time, two
+simulations at a time on a shared machine.
 
 The amplifier loop, the start-up of the bias and the replica at low leakage, and the discriminator
-hold at every crossing, with at least 70 deg of margin, start-up within 80 us at 0.2 pA of leakage
-and at least 72 dB of gain. The trim DAC steps the threshold up at every code, and the 830 e peak of
-the shaper bench lies between the trips at codes 0 and 15. Code 0 trips 0.56 to 1.15 mV below VBL,
-as at the locked corners, so DISC is high with no charge at that code.
+hold at every crossing, with at least 73 deg of margin, start-up within 71 us at 0.2 pA of leakage
+and at least 75 dB of gain. The trim DAC steps the threshold up at every code, and codes 0 and 15
+trip 2.7 to 3.7 mV and 10.8 to 14.0 mV above VBL, around the 830 e peak of the shaper bench (9.1 to
+11.2 mV), so DISC stays low with no charge at code 0.
 
 ### What fails
 
@@ -622,13 +622,21 @@ set to 1.8 us and its bias to the 285 nA that the bias cell gives here, the shap
 peak moves from 0.99 to 0.75 us. A decay R_f C_f that holds over the corners, or a pole-zero
 cancellation in the shaper, would mend it. A longer shaping time alone has little room, since
 1620 e peaks at 1.73 us at ss_000C_1v62. With the shaper's pole-zero cancellation (under "Shaper,
-discriminator, DAC and injection switch") the 100 e pulse peaks at 0.818 us here.
+discriminator, DAC and injection switch") the 100 e pulse peaks at 0.910 us here, and the peak time
+moves by 4.6% from 100 to 1620 e.
 
-**C_inj read low by the pulse bench at ss_000C_1v98.** The pulse bench's AC calibration gives
-2.96 fF where hits_tt and replica give 4.03 fF at the same crossing. The operating points agree
-within 0.1 mV, but the injection's AC response changes by 36% with the tolerance. With the
-`reltol=3e-4` that hits_tt sets, the pulse bench reads 4.03 fF and its 100 e pulse peaks at 0.645 us,
-so the miss above stands. Its injections at this crossing are 36% larger than their labels.
+**C_inj read low by the pulse bench at ss_000C_1v98 (mended).** The pulse bench's AC calibration
+gave 2.96 fF where hits_tt and replica gave 4.03 fF at the same crossing, because its sensor-pulse
+AC ran with INJ low and its injection AC with INJ high. Both AC runs now hold INJ high, and the
+pulse bench reads 4.03 fF.
+
+**Train of injections at ss_000C_1v98 and tt_000C_1v62 (open).** hits_tt's four 1620 e peaks spread
+by 0.158 and 0.125 mV at these crossings against the 0.1 mV of train. The first peak stands above
+the other three (17.86 mV, then 17.73, 17.71 and 17.70 mV at ss_000C_1v98), while the 830 e train
+holds within 0.01 and 0.04 mV. The first large pulse leaves charge on the cancellation's C_x that
+MRX takes out over tens of microseconds, as described under "Pole-zero cancellation". More MRX
+units empty C_x faster but move the small pulses' peaks early, so the cancellation's network must
+be sized again for the cold crossings. The locked corners read 0.070 to 0.078 mV.
 
 ## Layout
 
