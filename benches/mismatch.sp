@@ -51,8 +51,9 @@ end
 
 * Search codes 8, 0 and 15 in turn
 * Each trial is a fresh transient from the operating point, read 4 us after INJ rises as the
-* controller reads it. The bracket widens until it holds the threshold, then halves to 5 e.
-* Codes 0 and 15 start from the mid-code threshold and a step of 50 e.
+* controller reads it. The bracket widens until it holds the threshold, then halves until it is
+* 12.5 e wide or less, so each threshold is known within about 6 e.
+* Codes 0 and 15 start from the mid-code threshold and a step of 70 e.
 let codes = vector(3)
 let codes[0] = 8
 let codes[1] = 0
@@ -78,11 +79,11 @@ while n lt 3
   alter vt0 dc = $&level0
 
   * Place the first bracket
-  let guess = 850
-  let width = 80
+  let guess = 1000
+  let width = 200
   if n eq 1
-    let guess = found[0] - 8 * 50
-    let width = 40
+    let guess = found[0] - 8 * 70
+    let width = 160
   end
   if n eq 2
     let guess = found[0] + 7 * (found[0] - found[1]) / 8
@@ -187,7 +188,7 @@ while n lt 3
       end
     end
     if lo_held * hi_held eq 1
-      if hi - lo le 5
+      if hi - lo le 12.5
         let busy = 0
       end
     end
