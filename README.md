@@ -21,33 +21,55 @@ by a binary search with on-chip test injections.
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet) and was made by
-`make check` on a clean clone on 2026-12-21, whose `signoff run signoff/tulip_pixel.toml` ran
-every bench at the three locked corners. The verdict of that run was `SIGNOFF OPEN`: the rows
-marked open are listed in `signoff/pending`.
+Every figure below was made by one `.ci/run` on a clean clone of commit ecfcb79 on 2026-12-22
+(23 min 14 s of wall time on 8 cores). Its `signoff run signoff/tulip_pixel.toml` ran every
+bench at the three locked corners on the channel with csa extracted from its layout
+(`layout/csa.tcl`) and the other cells from their schematics, and ended `SIGNOFF OPEN`: each
+failing row is listed in `signoff/pending`. `signoff run signoff/csa.toml` on the drawn core ended
+`SIGNOFF PASS` (DRC, LVS and the loop bench on the extraction). Rows over mismatch give the range of
+their samples, and "Worst at" names the sample or the 60 C run where it applies. ENC is an estimate
+from .noise.
 
-| Row | Limit | Worst | Corner | Source | Status |
-|---|---|---|---|---|---|
-| hits_tt_1620, 1620 e injections that fire at mid code | at least 100% | 100% | tt_027C_1v80 | schematic | met |
-| hits_tt_zero, zero-charge injections that fire | at most 0% | 0% | tt_027C_1v80 | schematic | met |
-| hits_cal_1620, 1620 e with the controller's code | at least 100% | 100% | all three | schematic | met |
-| hits_cal_zero, zero charge with the controller's code | at most 0% | 0% | all three | schematic | met |
-| enc, ENC at SH (estimate from .noise) | at most 80 e | 75.5 e | ff_070C_1v98 | schematic | met |
-| tpeak, peaking time at 1620 e | 0.8 to 2.0 us | 1.24 to 1.73 us | ff, ss | schematic | met |
-| pm, loop phase margin with the 220 fF sensor | at least 55 deg | 60.7 deg | ff_070C_1v98 | schematic | met |
-| startup, supply ramp to settled VGF, G, AMP and OUT | at most 100 us | not settled at 320 us | ff_070C_1v98 | schematic | open (71 and 75 us at tt and ss) |
-| power, idle supply power | at most 36 uW | 23.7 uW | tt_027C_1v80 | schematic | met |
-| disp_after, dispersion after trim | at most 50 e | | | model | not built |
-| agree, model against transistors | at most 40 e | | | model | not built |
-| ctrl_bench, ctrl_reset, ctrl_route, ctrl_setup, ctrl_hold | | | | logic | not built |
-| enc_stretch (stretch) | at most 60 e | 75.5 e | ff_070C_1v98 | schematic | missed, gates nothing |
-| disp_before (stretch) | at most 150 e | | | model | not built |
-| replica_rf, M_f resistance at twice the input current | 0.8 to 1.2 | 0.951 | ss_000C_1v62 | schematic | met (3.06 with a fixed gate at tt) |
-| hits_cal_above, 830 e plus one step fires | at least 100% | 100% | all three | schematic | met |
-| hits_cal_below, 830 e less two steps stays quiet | at most 0% | 0% | all three | schematic | met |
-| train, SH peaks of four injections | at most 0.1 mV | 0.031 mV | tt_027C_1v80 | schematic | met |
-| tpeak_linear, peak time from 100 e to 1620 e | at most 10% | 27.0% | ff_070C_1v98 | schematic | open |
-| vbl, baseline level | at most 0.85 V | 0.793 V | ss_000C_1v62 | schematic | met |
+| Row | Limit | tt_027C_1v80 | ss_000C_1v62 | ff_070C_1v98 | Worst at | Source | Status |
+|---|---|---|---|---|---|---|---|
+| hits_tt_1620, 1620 e injections that fire at mid code | at least 100% | 100 |  |  | tt_027C_1v80 | extracted csa | met |
+| hits_tt_zero, zero-charge injections that fire at mid code | at most 0% | 0 |  |  | tt_027C_1v80 | extracted csa | met |
+| hits_cal_1620, 1620 e with the code that the controller found | at least 100% | 100 | 100 | 100 | tt_027C_1v80 | extracted csa | met |
+| hits_cal_zero, zero charge with the code that the controller found | at most 0% | 0 | 0 | 0 | tt_027C_1v80 | extracted csa | met |
+| enc, ENC with the 220 fF sensor (estimate from .noise) | at most 80 e | 55.6 | 56.3 | 79.1 | ff_070C_1v98 | extracted csa | met |
+| tpeak, peaking time at 1620 e | 0.8 to 2.0 us | 1.26 | 1.63 | 0.973 | ff_070C_1v98 | extracted csa | met |
+| pm, loop phase margin with the 220 fF sensor | at least 55 deg | 78.0 | 88.0 | 79.3 | tt_027C_1v80 | extracted csa | met |
+| startup, supply ramp to settled VGF, G, AMP and OUT | at most 100 us | 64.4 | 61.3 | 9999 | ff_070C_1v98 | extracted csa | open, in signoff/pending |
+| power, idle supply power | at most 36 uW | 24.2 |  |  | tt_027C_1v80 | extracted csa | met |
+| enc_stretch, ENC (stretch) | at most 60 e | 55.6 | 56.3 | 79.1 | ff_070C_1v98 | extracted csa | stretch, missed |
+| replica_rf, M_f resistance at twice the input current, against nominal | 0.8 to 1.2 | 1.01 | 1.00 | 1.02 | ff_070C_1v98 | extracted csa | met |
+| hits_cal_above, 830 e plus one trim step fires | at least 100% | 100 | 100 | 100 | tt_027C_1v80 | extracted csa | met |
+| hits_cal_below, 830 e less two trim steps stays quiet | at most 0% | 0 | 0 | 0 | tt_027C_1v80 | extracted csa | met |
+| hits_cal_60c_1620, 1620 e with the found code, 60 C | at least 100% | 100 |  |  | tt_027C_1v80 temp=60 | extracted csa | met |
+| hits_cal_60c_zero, zero charge with the found code, 60 C | at most 0% | 0 |  |  | tt_027C_1v80 temp=60 | extracted csa | met |
+| hits_cal_60c_above, one step above, 60 C | at least 100% | 100 |  |  | tt_027C_1v80 temp=60 | extracted csa | met |
+| hits_cal_60c_below, two steps below, 60 C | at most 0% | 0 |  |  | tt_027C_1v80 temp=60 | extracted csa | met |
+| hits_cal_mm_1620, 1620 e with the found code, 10 mismatch samples a corner | at least 100% | 100 | 100 | 100 | tt_027C_1v80 sample 1 | extracted csa | met |
+| hits_cal_mm_zero, zero charge, 10 mismatch samples a corner | at most 0% | 0 | 0 | 0 | tt_027C_1v80 sample 1 | extracted csa | met |
+| hits_cal_mm_above, one step above, 10 mismatch samples a corner | at least 100% | 100 | 100 | 100 | tt_027C_1v80 sample 1 | extracted csa | met |
+| hits_cal_mm_below, two steps below, 10 mismatch samples a corner | at most 0% | 0 | 0 | 0 | tt_027C_1v80 sample 1 | extracted csa | met |
+| train, spread of four 1620 e SH peaks | at most 0.1 mV | 0.0701 | 0.0717 | 0.0783 | ff_070C_1v98 | extracted csa | met |
+| train_830, spread of four 830 e SH peaks | at most 0.1 mV | 0.0442 | 0.0492 | 0.0855 | ff_070C_1v98 | extracted csa | met |
+| pedestal_e, SH move after a zero-charge injection | at most 20 e | 0.64 | 0.606 | 0.688 | ff_070C_1v98 | extracted csa | met |
+| return_us, INJN back within 0.1 mV after INJ falls | at most 30 us | 0.0043 | 0.00472 | 0.004 | ss_000C_1v62 | extracted csa | met |
+| tpeak_linear, peak time movement from 100 e to 1620 e | at most 10% | 2.90 | 5.40 | 5.52 | ff_070C_1v98 | extracted csa | met |
+| supply_e_per_mv, supply rejection, 10 kHz to 10 MHz | at most 10 e/mV | 3.15 | 8.24 | 4.11 | ss_000C_1v62 | extracted csa | met |
+| supply_steps, 20 mV supply steps that fire | at most 0% | 0 | 0 | 0 | tt_027C_1v80 | extracted csa | met |
+| vbl, baseline level VBL | at most 0.85 V | 0.777 | 0.797 | 0.765 | ss_000C_1v62 | extracted csa | met |
+| trim_low, threshold at code 0, 30 mismatch samples a corner | at most 830 e | 174 to 581 | 125 to 596 | 274 to 641 | ff_070C_1v98 sample 27 | extracted csa | met |
+| trim_high, threshold at code 15, 30 mismatch samples a corner | at least 830 e | 1037 to 1691 | 944 to 1638 | 1228 to 1858 | ss_000C_1v62 sample 23 | extracted csa | met |
+| trim_step, trim step, 30 mismatch samples a corner | at most 100 e | 52.7 to 80.8 | 48.6 to 78.3 | 59.6 to 87.6 | ff_070C_1v98 sample 15 | extracted csa | met |
+| trim_spread, sigma of the code-8 threshold, 30 samples (stretch) | at most 150 e | 118 | 136 | 110 | ss_000C_1v62, sigma of 30 samples | extracted csa | stretch, met |
+| disp_after, dispersion after trim | at most 50 e | | | | | model | not built, in signoff/pending |
+| agree, model against transistors | at most 40 e | | | | | model | not built, in signoff/pending |
+| ctrl_bench, ctrl_bench_cases, ctrl_reset, controller benches |  | | | | | logic | not built, in signoff/pending |
+| ctrl_route, ctrl_setup, ctrl_hold, controller flow |  | | | | | logic | not built, in signoff/pending |
+| disp_before, dispersion before trim (stretch) | at most 150 e | | | | | model | not built, in signoff/pending |
 
 With one injection a step (reps = 0), a whole calibration takes 2 + 2048 + SETTLE + 4 x 1441
 cycles of 40 MHz: 2 104 966 cycles (52.6 ms) with the default SETTLE of 2**21, which `hits_cal` and
@@ -160,3 +182,24 @@ allows and runs outside it; its open rows are listed in `signoff/pending`. The b
 `benches/blocks/` are for design work and are not run by CI. `tests/run` holds the project's own
 tests (the controller's Icarus bench and the co-simulation harness). `doc/design_review.rst` and
 `doc/design_notes.md` keep the review of the plan and the failures met while designing.
+
+The run time of each bench comes from the same CI run, in which each ngspice ran on one thread and
+eight ran at once. It is the wall time of each run summed over its runs, so it is close to the CPU
+time:
+
+| Bench | Runs | Seconds in all | Longest run (s) |
+|---|---|---|---|
+| loop | 3 | 32 | 14 |
+| startup | 3 | 68 | 25 |
+| noise | 3 | 55 | 24 |
+| pulse | 3 | 188 | 79 |
+| power | 1 | 5 | 5 |
+| hits_tt | 3 | 268 | 94 |
+| hits_cal | 34 | 2792 | 104 |
+| replica | 3 | 595 | 218 |
+| supply | 3 | 100 | 40 |
+| mismatch | 90 | 5294 | 80 |
+
+`hits_cal` co-simulates the whole 52.6 ms calibration. A 5 us sine on a node of its own keeps its
+steps under 1 us while the channel is busy, and in the quiet part of the settle wait the steps grow
+to 10 us (see "Larger steps in the settle wait of hits_cal" in `doc/design_notes.md`).

@@ -405,7 +405,7 @@ diode copies (27 units) gave the most even margins. On a new draw, codes 0 and 1
 with steps of 60 to 88 e. The code that brings the threshold to 830 e is now about 5 or 6 rather
 than 8, and hits_cal brackets the found threshold with 900 e and 690 e.
 
-**The mismatch bench grew to 29 minutes of CI.** With the wider DAC, the 90 mismatch runs took
+**CI near its 30 minutes.** With the wider DAC, the 90 mismatch runs took
 7650 s of the 1746 s that CI ran on 8 cores, as each trial recomputes the channel's operating point
 through gmin stepping. Better first brackets (mid code from 1000 e, code 0 from eight steps of 70 e)
 saved little, since a sample needs about 21 trials either way. The search now stops at a bracket of
