@@ -28,8 +28,10 @@ part stands in ``signoff/pending``.
        compresses.
      - breaks tpeak
      - Pseudo-resistors are strings with replica gates, each device under about U_T at 1620 e.
+       M_f's saturated decay moved the peak by a further 19 to 24%, so the shaper cancels the
+       amplifier's pole with M_pz, a scaled copy of M_f across C_d.
      - ``pulse`` prints peak and peak time at 100, 400, 830, 1200 and 1620 e. Row
-       ``tpeak_linear`` is still open at 22 to 27%, mostly from M_f's saturated decay.
+       ``tpeak_linear`` (at most 10%) reads 2.9 to 5.5% at the three corners.
    * - R3
      - Time constants follow R_poly times C_MIM, so a 1.0 us peak at typical falls under 0.8 us at
        the fast corner.
