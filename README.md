@@ -100,7 +100,7 @@ The channel netlist is `netlist/tulip_pixel.spice`. Its leaf cells are xschem sc
 | Port | Direction | Level | Notes |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | one supply for the analog cells and the logic boundary |
-| SENSE | inout | about 0.8 to 1.0 V | sensor cathode, AC-coupled to the amplifier, biased from the quiet level VSQ |
+| SENSE | inout | about 0.7 to 1.1 V | sensor cathode, AC-coupled to the amplifier, biased from the quiet level VSQ |
 | VINJH, VINJL | in | 0.3 to 1.5 V | test-pulse levels, driven through a source impedance |
 | INJ | in | logic | a rising edge injects C_inj x (VINJH - VINJL) of electrons |
 | RST | in | logic | high ties AMP to G and SENSE to VSQ |
