@@ -4,8 +4,9 @@ hits_tt bench: 1620 e, 830 e and zero-charge injections at mid code
 .option gmin=1e-15
 .param vdd=1.8 period=36u
 
-* Tight charge tolerance, since the default 10 fC lets a 100 ns step misplace switch charge, and a
-* relative tolerance of 3e-5, since 3e-4 of the 0.9 V on SH is 0.27 mV against the 0.1 mV of train
+* Tight charge tolerance, since the default 10 fC lets a 100 ns step misplace switch charge
+* Relative tolerance 3e-5, since 3e-4 of the 0.9 V on SH is 0.27 mV against the 0.1 mV of train,
+* and at 1e-5 the operating point fails at ss, 0 C, 1.98 V with low passives.
 .option chgtol=1e-17 reltol=3e-5
 
 * Test-pulse low level, set from the measured C_inj

@@ -351,7 +351,7 @@ as ten and a half copies of the unit reference diode, so it follows the units. T
 four VBP units in series (62.5 nA) into seven diodes, which gave units of about 3.0 nA. Without
 mismatch, mid code read 833 e at tt. Over the 30 samples it averaged 840, 906 and 828 e at tt, ss
 and ff, the step averaged 50, 53 and 48 e, and codes 0 and 15 stayed between 165 and 705 e and
-between 987 and 1577 e. The counts changed later (see the last note of this section).
+between 987 and 1577 e. The counts changed later (see "Code 15 under 830 e on a new draw" below).
 
 **Pre-trim spread of 159 e.** The first 10-sample run gave a mid-code sigma of 159 e at tt, almost
 all from 1.4 mV rms of discriminator offset: 1.06 mV from the 20 um2 input pair and 0.93 mV from
