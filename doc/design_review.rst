@@ -200,10 +200,12 @@ with further AC and transient runs of the same decks. The cases below came from 
      - At 60 C SENSE was still slewing when the 2**20-cycle wait ended, so the threshold found was
        about 39 e high.
      - breaks calibration accuracy
-     - SETTLE is 2**21 cycles (52 ms), which covers the slew at 15.7 pA and three time constants
-       after it.
+     - SETTLE is 2**21 cycles (52 ms). Between about 45 and 60 C SENSE is still settling when the
+       search begins, so the threshold found there is lower once SENSE has settled; at 70 C the
+       larger leakage settles it in time.
      - Rows ``hits_cal_60c_1620``, ``hits_cal_60c_zero``, ``hits_cal_60c_above`` and
-       ``hits_cal_60c_below`` (tt, 1.8 V, 60 C).
+       ``hits_cal_60c_below`` (tt, 1.8 V, 60 C) test the found code at once, while SENSE is still
+       moving, so they cannot show that shift. No bench measures it.
    * - R25
      - VDD reached SH - VBL with 1.57 V/V at 100 kHz, about 157 e per mV of supply.
      - breaks the product in silicon

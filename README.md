@@ -101,11 +101,24 @@ The channel netlist is `netlist/tulip_pixel.spice`. Its leaf cells are xschem sc
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | one supply for the analog cells and the logic boundary |
 | SENSE | inout | about 0.7 to 1.1 V | sensor cathode, AC-coupled to the amplifier, biased from the quiet level VSQ |
-| VINJH, VINJL | in | 0.3 to 1.5 V | test-pulse levels, driven through a source impedance |
-| INJ | in | logic | a rising edge injects C_inj x (VINJH - VINJL) of electrons |
+| VINJH, VINJL | in | VINJH 1.2 V, VINJL below it by the step | test-pulse levels, driven through a source impedance; near 0.3 V the injection fails at the slow corner (see below) |
+| INJ | in | logic | a rising edge injects a charge of C_inj x (VINJH - VINJL) in electrons into SENSE |
 | RST | in | logic | high ties AMP to G and SENSE to VSQ |
 | T3 to T0 | in | logic | trim code, a higher code raises the threshold |
 | DISC | out | logic | high while the shaped pulse is above threshold |
+
+Every bench runs VINJH at 1.2 V, with VINJL below it by the step. The `injsw` switches are low-Vt
+PMOS devices with their bulk at VDD and their gates driven to 0 V, so near 0.3 V they have almost
+no gate drive: there the injection falls far short of its charge at the slow corner, and a slow die
+calibrates to code 0.
+
+C_inj is a MIM capacitor of 1.45 x 1.45 um in `csa`. The bench `pulse` measures it against a sensor
+pulse at 1 MHz and prints 5.37 fF at tt_027C_1v80 (`make sim BENCH=pulse CORNER=tt_027C_1v80`,
+schematic). It follows the MIM capacitor's process corner, so it differs from die to die. A fixed
+step scales the threshold with C_inj: for a threshold of 830 sensor electrons, set
+VINJH - VINJL = 830 x 1.602e-19 C / C_inj from the die's own C_inj, measured for example against
+the Fe-55 line. The benches do the same at each corner: `pulse`, `hits_tt` and `mismatch` measure
+C_inj against a sensor pulse, `hits_cal` on a copy of the capacitor, and each sets the step from it.
 
 | Cell | Function |
 |---|---|
@@ -136,16 +149,19 @@ injections of 160 cycles each with a 1200-cycle return. A bit stays set when 2 x
 | Parameter | Default | Notes |
 |---|---|---|
 | HOLD | 2048 | cycles of RST after reset release |
-| SETTLE | 2**21 | cycles for the sensor node to reach its operating level after reset, 52 ms at 40 MHz |
+| SETTLE | 2**21 | cycles from RST falling to the first search step, 52 ms at 40 MHz; between about 45 and 60 C the sensor node is still settling when it ends (see below) |
 | SETUP_WAIT, READ_WAIT, RETURN_WAIT | 80, 160, 1200 | cycles of each injection step |
 
 RST pulls SENSE up to VSQ, and after RST falls the sensor's own leakage must bring it down to the
 level at which the bias diode carries that leakage. While it does, C_c passes most of the leakage
-into M_f and AMP sits about 30 mV off its operating point. The slowest case lies near 60 C, where
-15.7 pA takes SENSE down by 0.45 V: a start-up run at tt, 1.8 V and 60 C, 60 ms long, found AMP
-within 2 mV of its operating point 42.7 ms after the supply ramp. Below about 40 C the leakage is
-too small to move AMP by 2 mV, and at 70 C the larger leakage settles SENSE sooner. The default
-SETTLE of 52 ms keeps 10 ms of margin over the 60 C case. The co-simulation wrapper and `hits_cal` run this default.
+into M_f and AMP sits off its operating point. The default SETTLE of 52 ms does not cover this slew
+at every temperature. Between about 45 and 60 C the leakage is still small, and SENSE is still
+settling when the search begins, so an injection peaks higher than it does once SENSE has settled,
+and the threshold found there is lower once the sensor has settled. At 70 C the larger leakage
+settles SENSE within the wait. Below about 45 C no run of the present circuit has measured what is
+left at the first search injection. The 60 C rows of `hits_cal` test the found code at once, while
+SENSE is still moving, so they check the main job at 60 C but cannot show this shift, and no bench
+measures it. The co-simulation wrapper and `hits_cal` run the default SETTLE.
 
 ## Verification
 
