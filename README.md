@@ -113,12 +113,13 @@ no gate drive: there the injection falls far short of its charge at the slow cor
 calibrates to code 0.
 
 C_inj is a MIM capacitor of 1.45 x 1.45 um in `csa`. The bench `pulse` measures it against a sensor
-pulse at 1 MHz and prints 5.37 fF at tt_027C_1v80 (`make sim BENCH=pulse CORNER=tt_027C_1v80`,
-schematic). It follows the MIM capacitor's process corner, so it differs from die to die. A fixed
-step scales the threshold with C_inj: for a threshold of 830 sensor electrons, set
-VINJH - VINJL = 830 x 1.602e-19 C / C_inj from the die's own C_inj, measured for example against
-the Fe-55 line. The benches do the same at each corner: `pulse`, `hits_tt` and `mismatch` measure
-C_inj against a sensor pulse, `hits_cal` on a copy of the capacitor, and each sets the step from it.
+pulse at 1 MHz and prints 5.37 fF at tt_027C_1v80, 6.65 fF at ss_000C_1v62 and 4.28 fF at
+ff_070C_1v98 (CI run of de2b6f0, extracted csa, other cells schematic). It follows the MIM
+capacitor's process corner, so it differs from die to die. A fixed step scales the threshold with
+C_inj: for a threshold of 830 sensor electrons, set VINJH - VINJL = 830 x 1.602e-19 C / C_inj from
+the die's own C_inj, measured for example against the Fe-55 line. The benches do the same at each
+corner: `pulse`, `hits_tt` and `mismatch` measure C_inj against a sensor pulse, `hits_cal` on a copy
+of the capacitor, and each sets the step from it.
 
 | Cell | Function |
 |---|---|
