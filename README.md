@@ -107,10 +107,9 @@ The channel netlist is `netlist/tulip_pixel.spice`. Its leaf cells are xschem sc
 | T3 to T0 | in | logic | trim code, a higher code raises the threshold |
 | DISC | out | logic | high while the shaped pulse is above threshold |
 
-Every bench runs VINJH at 1.2 V, with VINJL below it by the step. The `injsw` switches are low-Vt
-PMOS devices with their bulk at VDD and their gates driven to 0 V, so near 0.3 V they have almost
-no gate drive: there the injection falls far short of its charge at the slow corner, and a slow die
-calibrates to code 0.
+Every bench runs the levels of the port table. The `injsw` switches are low-Vt PMOS devices with
+their bulk at VDD and their gates driven to 0 V, so near 0.3 V they have almost no gate drive: there
+the injection falls far short of its charge at the slow corner, and a slow die calibrates to code 0.
 
 C_inj is a MIM capacitor of 1.45 x 1.45 um in `csa`. The bench `pulse` measures it against a sensor
 pulse at 1 MHz and prints 5.37 fF at tt_027C_1v80, 6.65 fF at ss_000C_1v62 and 4.28 fF at
